@@ -1,0 +1,38 @@
+fantail start-up margin from the admittance across the tank
+.param range_sel=0 coil_nh=38
+.include $ROOT/spice/fantail.sp
+.include $ROOT/bench/coil_pi.sp
+.include $ROOT/bench/fixture.sp
+
+vsupply vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vrange range_drive 0 {range_sel*vdd}
+rrange range_drive range 1k
+xsink iref en_drive 0 iref_sink
+
+xdut vdd 0 iref en range lp ln outp outn fantail
+xcoil lp ln 0 coil_pi coil_nh={coil_nh}
+xload_p outp 0 class_e_load vsup={vdd}
+xload_n outn 0 class_e_load vsup={vdd}
+itest ln lp dc 0 ac 1
+
+* the coil alone, for its own admittance
+xcoil_ref ref_a ref_b 0 coil_pi coil_nh={coil_nh}
+rref_dc ref_b 0 1g
+itest_ref ref_b ref_a dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let tail_ua = -1
+let tail_ua = abs(@n.xdut.xtail.xmtail.nsg13_lv_pmos[ids])*1e6
+let tail_vsd_v = v(vdd) - v(xdut.tail)
+echo "tail_ua = $&tail_ua"
+echo "tail_vsd_v = $&tail_vsd_v"
+ac lin 1201 0.6e9 1.8e9
+let z_total = v(lp) - v(ln)
+let z_coil = v(ref_a) - v(ref_b)
+wrdata margin_ac.dat z_total z_coil
+.endc
+.end

@@ -1,0 +1,52 @@
+fantail range ratio from two kicked runs
+.param coil_nh=38
+.param range_drive=0
+.include $ROOT/spice/fantail.sp
+.include $ROOT/bench/coil_pi.sp
+.include $ROOT/bench/fixture.sp
+
+vsupply vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vrange range_drive 0 {range_drive*vdd}
+rrange range_drive range 1k
+xsink iref en_drive 0 iref_sink
+
+xdut vdd 0 iref en range lp ln outp outn fantail
+xcoil lp ln 0 coil_pi coil_nh={coil_nh}
+xload_p outp 0 class_e_load vsup={vdd}
+xload_n outn 0 class_e_load vsup={vdd}
+
+* 0.2 V differential kick: 0.13 pC in 50 ps
+ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(lp) v(ln)
+let f_range = vector(2)
+let index = 0
+foreach drive 0 1
+  alterparam range_drive = $drive
+  reset
+  tran 2p 150n 0 5p
+  let vd = v(lp) - v(ln)
+  let first = -1
+  let last = -1
+  meas tran first when vd=0 rise=1 from=100n
+  meas tran last when vd=0 rise=41 from=100n
+  if first < 0 | last < 0
+    echo "ratio: no oscillation in range $drive"
+    quit 1
+  end
+  let f_range[index] = 40/(last - first)
+  let index = index + 1
+end
+let f0_ghz = f_range[0]/1e9
+let f1_ghz = f_range[1]/1e9
+let ratio = f_range[1]/f_range[0]
+echo "f0_ghz = $&f0_ghz"
+echo "f1_ghz = $&f1_ghz"
+echo "ratio = $&ratio"
+.endc
+.end

@@ -1,0 +1,186 @@
+fantail start-up and steady state from the enable edge
+.param range_sel=0 coil_nh=38
+.param t_en=20n t_seed=1 q_seed=0
+.include $ROOT/spice/fantail.sp
+.include $ROOT/bench/coil_pi.sp
+.include $ROOT/bench/fixture.sp
+
+vsupply vdd 0 {vdd}
+vcoil_nh coil_nh 0 {coil_nh}
+
+* pins through 1 kohm with 100 ps edges
+ven en_drive 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
+ren en_drive en 1k
+vrange range_drive 0 {range_sel*vdd}
+rrange range_drive range 1k
+xsink iref en_drive 0 iref_sink
+
+xdut vdd 0 iref en range lp ln outp outn fantail
+xcoil lp ln 0 coil_pi coil_nh={coil_nh}
+xload_p outp 0 class_e_load vsup={vdd}
+xload_n outn 0 class_e_load vsup={vdd}
+
+* 1 mV differential seed: charge of the 0.644 pF tank in 20 ps
+iseed ln lp pwl(0 0 {t_seed} 0 {t_seed+1p} {q_seed/20p} {t_seed+21p} {q_seed/20p} {t_seed+22p} 0)
+
+* quiet until the seed: 50 ohm across the tank, released over 10 ps just before it.
+* the symmetric deck otherwise grows from round-off (1e-14 V) to full swing before
+* the tail reaches 90 %, and the seed would start nothing.
+bquiet lp ln i = v(lp,ln) * 20m * (time < {t_seed-10p} ? 1 : (time < {t_seed} ? ({t_seed} - time)/10p : 0))
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.bank_on) @n.xdut.xtail.xmtail.nsg13_lv_pmos[ids]
+
+* quiet run
+tran 0.2n 420n
+let tail = abs(@n.xdut.xtail.xmtail.nsg13_lv_pmos[ids])
+meas tran tail_final avg tail from=380n to=420n
+let tail90 = 0.9*tail_final
+let t_tail = -1
+meas tran t_tail when tail=tail90 rise=1
+if t_tail < 0
+  echo "tran: the tail never reached 90 %"
+  quit 1
+end
+let t_tail90_ns = (t_tail - 20n)*1e9
+set seed_at = "$&t_tail"
+echo "t_tail90_ns = $&t_tail90_ns"
+let tail_ua = tail_final*1e6
+echo "tail_ua = $&tail_ua"
+alterparam t_seed = $seed_at
+alterparam q_seed = 0.644f
+reset
+
+* measured run
+tran 2p 920n 0 20p
+let vd = v(lp) - v(ln)
+let vdabs = abs(vd)
+let pre_max = 1
+meas tran pre_max max vdabs from=1n to=$seed_at
+let pre_seed_mv = pre_max*1e3
+echo "pre_seed_mv = $&pre_seed_mv"
+if pre_max > 1e-4
+  echo "tran: the tank moved before the seed"
+  quit 1
+end
+
+let hi_a = -1
+let lo_a = 1
+let hi_b = -1
+let lo_b = 1
+meas tran hi_a max vd from=820n to=870n
+meas tran lo_a min vd from=820n to=870n
+meas tran hi_b max vd from=870n to=920n
+meas tran lo_b min vd from=870n to=920n
+let amp_a = (hi_a - lo_a)/2
+let amp_b = (hi_b - lo_b)/2
+let amp = (amp_a + amp_b)/2
+if amp < 1e-3
+  echo "tran: no oscillation"
+  quit 1
+end
+if abs(amp_a - amp_b) > 0.01*amp
+  echo "tran: the last 100 ns are not flat"
+  quit 1
+end
+let amp_mv = amp*1e3
+echo "amp_mv = $&amp_mv"
+
+let target = 0.9*amp
+let t90 = -1
+meas tran t90 when vd=target rise=1 from=$seed_at
+if t90 < 0
+  echo "tran: 90 % never reached"
+  quit 1
+end
+let t90_ns = (t90 - 20n)*1e9
+echo "t90_ns = $&t90_ns"
+
+* carrier and duty, last 100 ns
+let supply = mean(v(vdd))
+let mid = supply/2
+let coil = mean(v(coil_nh))
+let rise_p1 = -1
+let rise_p81 = -1
+let fall_p1 = -1
+let fall_p81 = -1
+let rise_n1 = -1
+let fall_n1 = -1
+let fall_n81 = -1
+let rise_n81 = -1
+meas tran rise_p1 when v(outp)=$&mid rise=1 from=820n
+meas tran rise_p81 when v(outp)=$&mid rise=81 from=820n
+meas tran fall_p1 when v(outp)=$&mid fall=1 from=$&rise_p1
+meas tran fall_p81 when v(outp)=$&mid fall=1 from=$&rise_p81
+meas tran rise_n1 when v(outn)=$&mid rise=1 from=820n
+meas tran rise_n81 when v(outn)=$&mid rise=81 from=820n
+meas tran fall_n1 when v(outn)=$&mid fall=1 from=$&rise_n1
+meas tran fall_n81 when v(outn)=$&mid fall=1 from=$&rise_n81
+if rise_p1 < 0 | rise_p81 < 0 | fall_p1 < 0 | fall_p81 < 0
+  echo "tran: OUTP does not toggle"
+  quit 1
+end
+if rise_n1 < 0 | rise_n81 < 0 | fall_n1 < 0 | fall_n81 < 0
+  echo "tran: OUTN does not toggle"
+  quit 1
+end
+let period = (rise_p81 - rise_p1)/80
+let fout = 1/period
+let f_design = 1e9*sqrt(38/coil)
+let fout_ghz = fout/1e9
+let fout_err_pct = (fout/f_design - 1)*100
+let duty_pct = 50*((fall_p1 - rise_p1) + (fall_p81 - rise_p81))/period
+let period_n = (rise_n81 - rise_n1)/80
+let duty_n_pct = 50*((fall_n1 - rise_n1) + (fall_n81 - rise_n81))/period_n
+echo "fout_ghz = $&fout_ghz"
+echo "fout_err_pct = $&fout_err_pct"
+echo "duty_pct = $&duty_pct"
+echo "duty_n_pct = $&duty_n_pct"
+
+* output levels, last 100 ns
+let outp_hi = -10
+let outp_lo = 10
+let outn_hi = -10
+let outn_lo = 10
+meas tran outp_hi max v(outp) from=820n to=920n
+meas tran outp_lo min v(outp) from=820n to=920n
+meas tran outn_hi max v(outn) from=820n to=920n
+meas tran outn_lo min v(outn) from=820n to=920n
+if outp_hi < -5 | outp_lo > 5 | outn_hi < -5 | outn_lo > 5
+  echo "tran: output levels not measured"
+  quit 1
+end
+let out_high_pct = 50*(outp_hi + outn_hi - abs(outp_hi - outn_hi))/supply
+let out_low_pct = 50*(outp_lo + outn_lo + abs(outp_lo - outn_lo))/supply
+echo "out_high_pct = $&out_high_pct"
+echo "out_low_pct = $&out_low_pct"
+
+* supply power, last 100 ns
+let supply_current = 1
+meas tran supply_current avg i(vsupply) from=820n to=920n
+if supply_current > 0
+  echo "tran: supply current not measured"
+  quit 1
+end
+let power_mw = -supply_current*supply*1e3
+echo "power_mw = $&power_mw"
+
+* bank switch, largest voltage across two terminals
+let vs_p = v(xdut.xbank.sp)
+let vs_n = v(xdut.xbank.sn)
+let vs_g = v(xdut.bank_on)
+let vds = vecmax(abs(vs_p - vs_n))
+let vgd = vecmax(abs(vs_g - vs_p))
+let vgs = vecmax(abs(vs_g - vs_n))
+let vdb = vecmax(abs(vs_p))
+let vsb = vecmax(abs(vs_n))
+let vgb = vecmax(abs(vs_g))
+let switch_vmax_v = vds
+foreach term vgd vgs vdb vsb vgb
+  let switch_vmax_v = (switch_vmax_v + $term + abs(switch_vmax_v - $term))/2
+end
+echo "switch_vmax_v = $&switch_vmax_v"
+.endc
+.end

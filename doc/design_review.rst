@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took no part in it. The
+table keeps each finding that held, with the fix adopted and the test or run that
+covers it today. Findings S1 and S2 come from a second reading of the plan. Where no
+test covers a finding yet, the table says so and the item is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V, -20 °C the two pairs need more than 0.96 V of gate drive at
+       250 µA each, so the tail falls into triode and its current moves with supply.
+     - Serious
+     - Pairs near g_m/I_D 15 with channels above minimum, PMOS well at TAIL. The
+       gm/ID tables (``make tables``) show that no L up to 0.5 µm fits 0.96 V at ss_cold,
+       and longer channels cost more tank capacitance than the range allows, so the tail
+       runs at its knee there and that current (about 400 µA) is the budgeted one.
+     - ``make tables`` and ``python3 -m fantail.stack``; the margin bench prints tail_ua
+       and tail_vsd_v; amplitude and startup_margin at ss_cold.
+   * - R2
+     - Drive of 1.45 to 1.5 times the loss at ss_hot, 31 nH, leaves the amplitude near
+       the limit.
+     - Serious
+     - Drive above 2.2 times the loss at ss_hot; tail 500 µA nominal.
+     - startup_margin and amplitude at ss_hot.
+   * - R3
+     - Tank trimmed with the lossless 0.667 pF runs 2 % low.
+     - Serious
+     - Trim the total to L / (Rs² + ω²L²) = 0.644 pF on the typical transient.
+     - carrier_frequency at tt for both coils; the margin test on an RLC with series
+       resistance (``tests/test_margin.py``). The model comparison is not built yet.
+   * - R4
+     - The 1 mV seed dies before the core has gain, and the tail turns on late.
+     - Serious
+     - The tran bench applies the seed when a quiet run shows the tail at 90 %, checks
+       the tank under 0.1 mV before the seed, runs 900 ns and reads a flat last 100 ns.
+     - startup_time at every corner; tran prints t_tail90_ns and pre_seed_mv.
+   * - R5
+     - An off bank switch biased at VDD is lifted above 1.5 V by the tank swing.
+     - Serious
+     - Switch nodes held at mid-supply by an rhigh divider while off, fast enough to
+       settle before the tank reaches full swing.
+     - Project rows switch_voltage (tran) and switch_voltage_push (push) at every corner.
+   * - R6
+     - The buffer drew about 0.3 mA with EN low.
+     - Serious
+     - EN opens a footer in every buffer stage and pulls the first stage to VDD.
+     - Idle bench, project row idle_current at tt.
+   * - R7
+     - IREF undefined while disabled.
+     - Serious
+     - The host turns its sink off with EN; the bench sink is a gated NMOS mirror.
+     - Idle bench.
+   * - R8
+     - CI time over budget with an enable edge in every transient.
+     - Serious
+     - Only the tran bench carries the enable edge; ratio and push start kicked and
+       run 150 ns; the circuit fault aims at range_ratio.
+     - The CI run's own time, recorded in the README.
+   * - R9
+     - A failed measure keeps its old value.
+     - Minor
+     - Every measure starts at an impossible value and the deck exits with an error
+       if one keeps it.
+     - Every bench deck; garbled-input tests of ``fantail.margin``.
+   * - R10
+     - The control logic has no clock, so its slack rows read nothing.
+     - Minor
+     - Virtual clock and port delays in the flow's constraints.
+     - Not built yet: the control is kit cells in a hand netlist; RTL, bench and flow
+       are pending.
+   * - R11
+     - An undriven EN floats and half-enables the tail.
+     - Minor
+     - Weak pull-downs on EN and RANGE.
+     - Pull-downs are in ``fantail_ctrl``; the power-up run with EN open has not been
+       run yet.
+   * - R12
+     - An EN glitch passes one pulse to the class-E driver.
+     - Minor
+     - EN and RANGE are specified static.
+     - The pin table.
+   * - R13
+     - The buffer's gain at ss_cold is low and a stock NOR moves the duty.
+     - Minor
+     - Longer-channel first stage, NOR pull-up sized for equal edges.
+     - output_duty and the project row output_duty_n at ss_cold.
+   * - R14
+     - The range ratio has about 0.015 of room at the top.
+     - Minor
+     - ΔC centred on 1.15.
+     - range_ratio at every corner; the re-centring after extraction waits for layout.
+   * - S1
+     - Margin and amplitude must hold on extracted transistors, but the benches run the
+       schematics, so layout resistance in the pairs and bank is never counted.
+     - Serious
+     - Run the margin and tran benches with the extracted core, tail and bank in place,
+       failing if a netlist is missing.
+     - Not built yet: no layout exists. Listed in ``signoff/pending``.
+   * - S2
+     - No measure shows that OUTP and OUTN reach CMOS levels, and OUTN is not measured.
+     - Serious
+     - The tran bench measures both outputs' steady-state levels and the duty of OUTN.
+     - Project rows output_high (above 90 % of VDD), output_low (below 10 %) and
+       output_duty_n at every corner.
