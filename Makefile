@@ -3,7 +3,7 @@ CONFIG := signoff/fantail.toml
 SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 
-.PHONY: all main tables startup mc check test signoff layout model datasheet clean
+.PHONY: all main tables startup mc asymmetric check test signoff layout model datasheet clean
 
 all: main
 
@@ -21,6 +21,10 @@ startup:
 
 mc:
 	for corner in ss_cold ss_hot; do $(SIM) margin --corner $$corner || exit 1; done
+
+# the seed coil's unequal shunt capacitances, kept outside CI
+asymmetric:
+	$(SIM) tran --corner tt --at shunt_a=0.163e-12 --at shunt_b=0.10e-12
 
 check: test signoff
 

@@ -1,6 +1,7 @@
 fantail start-up and steady state from the enable edge
 .param range_sel=0 coil_nh=38
 .param t_en=20n t_seed=1 q_seed=0
+.param shunt_a=0.13p shunt_b=0.13p
 .include $ROOT/spice/fantail.sp
 .include $ROOT/bench/coil_pi.sp
 .include $ROOT/bench/fixture.sp
@@ -16,7 +17,7 @@ rrange range_drive range 1k
 xsink iref en_drive 0 iref_sink
 
 xdut vdd 0 iref en range lp ln outp outn fantail
-xcoil lp ln 0 coil_pi coil_nh={coil_nh}
+xcoil lp ln 0 coil_pi coil_nh={coil_nh} shunt_a={shunt_a} shunt_b={shunt_b}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}
 

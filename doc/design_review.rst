@@ -43,6 +43,8 @@ test covers a finding yet, the table says so and the item is listed in
      - Serious
      - The tran bench applies the seed when a quiet run shows the tail at 90 %, checks
        the tank under 0.1 mV before the seed, runs 900 ns and reads a flat last 100 ns.
+       The design has gain long before the tail reaches 90 %, so the bench holds the
+       tank quiet with 50 Ω across it until the seed (see the failure log).
      - startup_time at every corner; tran prints t_tail90_ns and pre_seed_mv.
    * - R5
      - An off bank switch biased at VDD is lifted above 1.5 V by the tank swing.
@@ -82,8 +84,9 @@ test covers a finding yet, the table says so and the item is listed in
      - An undriven EN floats and half-enables the tail.
      - Minor
      - Weak pull-downs on EN and RANGE.
-     - Pull-downs are in ``fantail_ctrl``; the power-up run with EN open has not been
-       run yet.
+     - Pull-downs in ``fantail_ctrl``. The power_up bench ramps the supply with EN and
+       RANGE open; project rows power_up_current (tt) and power_up_no_pulse (every
+       corner) hold the current and the class-E inverters' outputs.
    * - R12
      - An EN glitch passes one pulse to the class-E driver.
      - Minor

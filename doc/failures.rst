@@ -31,15 +31,18 @@ to 413 fF each, which gave 0.998 GHz and a ratio of 1.148 in the same run.
 
 Round-off starts the tank before the seed
 -----------------------------------------
-The tran bench found the tank at 0.73 V differential before the seed. The tank
-grows from round-off (1e-14 V) with a time constant near 0.7 ns once the tail
-passes about a quarter of its current, and a 22 ns gate filter left 40 ns between
-that point and the tail's 90 %. The filter was cut to 6 ns (3.2 kΩ). With the step
-capped at 5 ps round-off still reached full swing before the seed, so the start-up
-runs leave the step to truncation-error control with a 200 ps cap, under which the
-tank stays below 0.1 µV until the seed. The figure therefore depends on the step
-control while the tank carries only round-off, and a change of simulator options
-must be checked against the pre-seed amplitude that the bench prints.
+The tran bench found the tank at 0.73 V differential before the seed. The deck is
+symmetric, so only round-off (about 1e-14 V) excites the differential mode, but
+once the tail passes about a quarter of its current the tank grows with a time
+constant near 0.7 ns, and a 22 ns gate filter left 40 ns between that point and
+the tail's 90 %. The filter was cut to 6 ns (3.2 kΩ), which was not enough on its
+own. Leaving the step to truncation-error control (200 ps cap) kept the tank quiet
+in one version of the circuit and not in the next, because it relies on numerical
+damping. The bench now holds the tank quiet with 50 Ω across LP and LN until the
+seed, and releases it over the 10 ps before the seed. The pre-seed check still
+runs; with the resistor in place it reads about 0.012 mV at tt, so it no longer
+shows whether the design itself would start early from an asymmetry. The quiet
+run that finds the tail's 90 % point carries the same resistor throughout.
 
 Seed time lost on reset
 -----------------------
@@ -74,3 +77,41 @@ Output level check tripped by undershoot
 The first output-level check in the tran bench treated any negative value as a
 failed measure, and the outputs undershoot VSS by a few millivolts. The impossible
 starting values are now far outside the rails.
+
+Buffer keeper held the first stages apart
+-----------------------------------------
+The weak cross-coupled keeper first sat on the self-biased first-stage outputs. At
+ss_cold it held them apart and the outputs missed edges (duty 56.7 % and 47.5 % in
+the buffer's own bench). The keeper was moved to the second-stage outputs, which
+rest low when EN is low, so it takes a PMOS header on ENB instead of a footer.
+
+Unequal output edges
+--------------------
+The first output NOR had a weak pull-up and gave 128 ps rising against 72 ps
+falling into the sg13g2_inv_8 load at tt. The NOR was resized to 1 µm against two
+5 µm PMOS in series, and the second stage was resized to bring the duty back to
+50 %.
+
+Buffer input capacitance over budget at ff_cold
+-----------------------------------------------
+The first coupling MIM (8 µm sides) gave 15.6 fF differential at ff_cold, most of
+it the first stage's Miller capacitance. The MIM was cut to 6 µm sides and the
+bias resistor lengthened, which gives 13.2 fF at ff_cold.
+
+Buffer duty spread with mismatch
+--------------------------------
+In 20 fixed-seed mismatch samples at ss_cold with 0.3 V peak at 1.3 GHz, the first
+sizes gave a duty sigma of 5.0 %, with samples from 34 to 57 %. Runs with mismatch
+on one group of devices at a time showed the small second stage dominating. The
+second stage was doubled and the first stage moved to 2 µm and 4 µm at 0.2 µm,
+which gave a sigma of 1.86 % (44.9 to 53.3 %). The duty rows are judged at the
+corners without mismatch, so this spread is not covered by a row.
+
+Asymmetric coil kicks the tank at the enable edge
+-------------------------------------------------
+The start-up transient was run once at tt with the seed coil's unequal shunt
+capacitances (0.163 pF and 0.10 pF) in place of the symmetric 0.13 pF
+(``make asymmetric``). The common-mode step at the enable edge converts to 0.37 mV
+across the tank, even with the 50 Ω bench resistor holding it, and the bench stops
+on its 0.1 mV pre-seed check, so the run gave no figures. No fix is adopted yet; the
+case is listed as open.

@@ -29,7 +29,48 @@ complementary CMOS outputs for the class-E driver's inverters.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the clean-clone CI run of commit 6d3819e on 2026-12-22 (`.ci/run`,
+which calls `make check`; SIGNOFF OPEN, about 12.5 minutes on 8 cores, of which the
+specification rows took 663 s and the planted fault 75 s). Every
+figure is from the schematic: the blocks are simulated as transistors with
+estimated wire loads, and no layout is drawn yet. A row of the specification that
+requires extracted transistors is therefore still open even where the schematic
+meets it.
+
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| startup_margin | at least 1.5 | 2.81 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | schematic | met on the schematic; extracted run pending |
+| startup_time | at most 500 ns | 226 ns | ss_cold, 31 nH, range 0 | schematic | met |
+| amplitude | at least 300 mV | 650 mV | ss_hot, 31 nH, range 0 | schematic | met on the schematic; extracted run pending |
+| range_ratio | 1.10 to 1.20 | 1.185 (least 1.126) | ss_hot, 31 nH | schematic | met |
+| supply_pushing | at most 3 % | 1.99 % | ff_cold, 38 nH, range 1 | schematic | met |
+| supply_power | at most 1.2 mW | 0.960 mW | tt, 31 nH, range 1 | schematic | met |
+| model_frequency | within ±2 % | none | | model | pending: the model is not built |
+| phase_noise (stretch) | at most -110 dBc/Hz | none | | model | not built; gates nothing |
+| carrier_frequency | within ±3 % | +1.52 % | tt, 31 nH | schematic | met |
+| output_duty | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | schematic | met |
+| logic_bench | 0 failures | none | | | pending: RTL and bench not written |
+| logic_routing | 0 violations | none | | | pending: flow not run |
+| logic_setup_slack | at least 0 ns | none | | | pending: flow not run |
+| logic_hold_slack | at least 0 ns | none | | | pending: flow not run |
+
+The project adds rows of its own in `signoff/fantail.toml`.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| idle_current | at most 1 µA at tt | 0.012 µA | tt | met |
+| switch_voltage | at most 1.5 V | 1.438 V | ff_cold, 38 nH, range 1 | met |
+| switch_voltage_push | at most 1.5 V | 1.380 V | ss_cold, 31 nH, range 0 | met |
+| output_high (peak) | at least 90 % of VDD | 105.1 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -2.4 % | ff_cold, 31 nH, range 0 | met |
+| output_duty_n | 45 to 55 % | 52.5 % | ss_hot, 38 nH, range 1 | met |
+
+The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
+seed, because the symmetric deck otherwise starts from round-off before the tail
+reaches 90 % (Design failures, "Round-off starts the tank before the seed"). The
+output duty has been run under mismatch only in the buffer's own bench, where 20
+samples at ss_cold with 0.3 V peak at 1.3 GHz spread from 44.9 to 53.3 %, one of
+them below the 45 % limit; this is listed in `signoff/pending`.
 
 ## Use
 
