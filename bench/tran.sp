@@ -37,7 +37,12 @@ save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v
 * quiet run
 tran 0.2n 420n
 let tail = abs(@n.xdut.xtail.xmtail.nsg13_lv_pmos[ids])
+let tail_final = -1
 meas tran tail_final avg tail from=380n to=420n
+if tail_final < 0
+  echo "tran: the tail current was not measured"
+  quit 1
+end
 let tail90 = 0.9*tail_final
 let t_tail = -1
 meas tran t_tail when tail=tail90 rise=1

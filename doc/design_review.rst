@@ -20,10 +20,11 @@ test covers a finding yet, the table says so and the item is listed in
      - At ss, 1.08 V, -20 °C the two pairs need more than 0.96 V of gate drive at
        250 µA each, so the tail falls into triode and its current moves with supply.
      - Serious
-     - Pairs near g_m/I_D 15 with channels above minimum, PMOS well at TAIL. The
+     - Pairs at g_m/I_D 14 to 14.5 (tt) with channels above minimum, PMOS well at TAIL. The
        gm/ID tables (``make tables``) show that no L up to 0.5 µm fits 0.96 V at ss_cold,
        and longer channels cost more tank capacitance than the range allows, so the tail
-       runs at its knee there and that current (about 400 µA) is the budgeted one.
+       runs at its knee there and that current is the budgeted one (395 µA in an
+       operating point of the core and tail alone at ss_cold, schematic).
      - ``make tables`` and ``python3 -m fantail.stack``; the margin bench prints tail_ua
        and tail_vsd_v; amplitude and startup_margin at ss_cold.
    * - R2

@@ -2,6 +2,9 @@ Design failures
 ===============
 
 Each failure met while building the design, with its cause and the fix adopted.
+Every figure here comes from a schematic simulation, and each names the run that
+gave it. Runs named as a block's own bench were scratch runs of that block alone,
+which are not kept in the repository.
 
 Core stack does not fit at ss_cold
 ----------------------------------
