@@ -29,9 +29,9 @@ complementary CMOS outputs for the class-E driver's inverters.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 6d3819e on 2026-12-22 (`.ci/run`,
-which calls `make check`; SIGNOFF OPEN, about 12.5 minutes on 8 cores, of which the
-specification rows took 663 s and the planted fault 75 s). Every
+Figures from the clean-clone CI run of commit b75cdf9 on 2026-12-22 (`.ci/run`,
+which calls `make check`; SIGNOFF OPEN, 755 s on 8 cores, of which the specification
+rows took 688 s and the planted fault 64 s). Every
 figure is from the schematic: the blocks are simulated as transistors with
 estimated wire loads, and no layout is drawn yet. A row of the specification that
 requires extracted transistors is therefore still open even where the schematic
@@ -59,6 +59,8 @@ The project adds rows of its own in `signoff/fantail.toml`.
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | idle_current | at most 1 µA at tt | 0.012 µA | tt | met |
+| power_up_current | at most 1 µA at tt | 0.013 µA | tt, supply ramped with EN open | met |
+| power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
 | switch_voltage | at most 1.5 V | 1.438 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.380 V | ss_cold, 31 nH, range 0 | met |
 | output_high (peak) | at least 90 % of VDD | 105.1 % | ff_cold, 31 nH, range 0 | met |
@@ -80,7 +82,8 @@ them below the 45 % limit; this is listed in `signoff/pending`.
 `make check` is the test command that CI runs (`.ci/run`). `make tables` writes the
 gm/ID tables under `build/tables` and prints the core's stack budget; `make
 startup` and `make mc` run the start-up transient at every corner and the margin
-over 100 mismatch samples at the slow corners.
+over 100 mismatch samples at the slow corners, and `make asymmetric` runs the
+start-up transient with the seed coil's unequal shunt capacitances, outside CI.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last
@@ -104,7 +107,7 @@ part not built yet is listed with its reason in `signoff/pending`, which CI prin
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads |
-| `bench/` | ngspice testbenches (margin, tran, ratio, push, idle) and their fixtures (coil, host bias sink, class-E load) |
+| `bench/` | ngspice testbenches (margin, tran, ratio, push, idle, power_up) and their fixtures (coil, host bias sink, class-E load) |
 | `fantail/` | Python: the margin measurement, the gm/ID tables and their reader |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `tests/` | pytest tests, with `tests/faults/` for planted faults |
