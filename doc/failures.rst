@@ -60,7 +60,9 @@ With the bank off and EN low the switch nodes rest at VDD, and the first divider
 full swing within 40 ns of EN takes a switch node to 1.47 V at ff_cold in a
 standalone bank run, close to the 1.5 V limit, and the core reaches full swing in
 about 50 ns. The divider was cut to 2 × 30 kΩ and the feeds to 40 kΩ, which settle
-in about 20 ns for 12 µS more tank loss while the bank is off.
+in about 20 ns by hand estimate, for an estimated 12 µS more tank loss while the
+bank is off. The whole-circuit tran bench then gave at most 1.438 V across the
+switch at ff_cold (schematic, the CI run named in the README).
 
 Bank step too large at first
 ----------------------------

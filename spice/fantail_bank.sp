@@ -25,13 +25,13 @@ xrbot MID BOT VSS rhigh w=0.5u l=9.2u
 xdbot BOT EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * feeds
-* 40 kohm each, about 12 uS of tank loss while off
+* 40 kohm each, an estimated 12 uS of tank loss while off
 xrfp MID SP VSS rhigh w=0.5u l=12.3u
 xrfn MID SN VSS rhigh w=0.5u l=12.3u
 
 * with EN low and the bank off, MID, SP and SN rest at VDD. The bias must reach mid-supply
 * well inside the 45 ns the tank takes to reach full swing, or SP passes 1.5 V at ff_cold,
-* so the divider and feeds are kept low (about 20 ns).
+* so the divider and feeds are kept low (about 20 ns by hand estimate).
 * BANK_ON alone steers the bank; BANK_OFF is not used inside it.
 
 .ends
