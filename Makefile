@@ -1,9 +1,13 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/fantail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := fantail_core fantail_tail fantail_bank
+CROSSINGS := bench/crossings.toml
 SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 
-.PHONY: all main tables startup mc asymmetric check test signoff layout model datasheet clean
+.PHONY: all main tables startup mc asymmetric crossings check test signoff layout model datasheet clean
 
 all: main
 
@@ -22,19 +26,41 @@ startup:
 mc:
 	for corner in ss_cold ss_hot; do $(SIM) margin --corner $$corner || exit 1; done
 
-# the seed coil's unequal shunt capacitances, kept outside CI
+# the seed coil's unequal shunt capacitances at typical, both ranges
 asymmetric:
 	$(SIM) tran --corner tt --at shunt_a=0.163e-12 --at shunt_b=0.10e-12
 
-check: test signoff
+# each block's shortest bench at the crossings of the ranges, outside CI; the figures go to
+# build/crossings/CORNER.log and are recorded in doc/crossings.rst
+crossings: layout
+	mkdir -p build/crossings
+	for corner in ss_cold ff_hot_low ss_hot_bcs ff_cold_wcs; do \
+	  { signoff sim $(CROSSINGS) margin push --corner $$corner --samples 0 --at coil_nh=38,31 --at range_sel=0,1 --out build/crossings/$$corner.tank && \
+	    signoff sim $(CROSSINGS) ratio --corner $$corner --at coil_nh=38,31 --out build/crossings/$$corner.ratio && \
+	    signoff sim $(CROSSINGS) duty loop --corner $$corner --samples 0 --at range_sel=0,1 --out build/crossings/$$corner.buffer && \
+	    signoff sim $(CROSSINGS) core tail bank --corner $$corner --out build/crossings/$$corner.blocks; \
+	  } 2>&1 | tee build/crossings/$$corner.log; \
+	done
+
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-layout model datasheet:
+# the drawn cells, their Magic netlists, and those netlists with parallel fingers merged,
+# which the whole-circuit benches simulate
+layout:
+	mkdir -p build/gds build/magic build/merged
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml --to build/magic --out build/signoff/extract.$$cell || exit 1; \
+	  $(PYTHON) -m fantail.merge build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -32,11 +32,11 @@ bquiet lp ln i = v(lp,ln) * 20m * (time < {t_seed-10p} ? 1 : (time < {t_seed} ? 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.bank_on) @n.xdut.xtail.xmtail.nsg13_lv_pmos[ids]
+save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.bank_on) @r.xdut.rwire_tail[i] v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
 
 * quiet run
 tran 0.2n 420n
-let tail = abs(@n.xdut.xtail.xmtail.nsg13_lv_pmos[ids])
+let tail = abs(@r.xdut.rwire_tail[i])
 let tail_final = -1
 meas tran tail_final avg tail from=380n to=420n
 if tail_final < 0
@@ -55,6 +55,26 @@ set seed_at = "$&t_tail"
 echo "t_tail90_ns = $&t_tail90_ns"
 let tail_ua = tail_final*1e6
 echo "tail_ua = $&tail_ua"
+
+* buffer self-bias, settled once each first stage's input is within 10 mV of its output
+let bias_p = abs(v(xdut.xbuf.first_p) - v(xdut.xbuf.in_p))
+let bias_n = abs(v(xdut.xbuf.first_n) - v(xdut.xbuf.in_n))
+let bias_end = -1
+meas tran bias_end max bias_p from=400n to=420n
+if bias_end < 0 | bias_end > 0.005
+  echo "tran: the buffer bias is not settled at the end of the quiet run"
+  quit 1
+end
+let t_bias_p = -1
+let t_bias_n = -1
+meas tran t_bias_p when bias_p=0.01 cross=last
+meas tran t_bias_n when bias_n=0.01 cross=last
+if t_bias_p < 20n | t_bias_n < 20n
+  echo "tran: the buffer bias was not measured"
+  quit 1
+end
+let t_bias_ns = ((t_bias_p + t_bias_n + abs(t_bias_p - t_bias_n))/2 - 20n)*1e9
+echo "t_bias_ns = $&t_bias_ns"
 alterparam t_seed = $seed_at
 alterparam q_seed = 0.644f
 reset
@@ -63,8 +83,16 @@ reset
 tran 2p 920n 0 20p
 let vd = v(lp) - v(ln)
 let vdabs = abs(vd)
+* the seed must dominate at release. The enable edge itself kicks the tank where the coil's
+* shunt capacitances differ, so that kick is printed, and the check looks at the 10 ns before
+* the seed, by which time the kick has decayed through the tank and the hold resistor.
+let edge_max = 1
+meas tran edge_max max vdabs from=1n to=$seed_at
+let edge_kick_mv = edge_max*1e3
+echo "edge_kick_mv = $&edge_kick_mv"
+let release_from = $seed_at - 10n
 let pre_max = 1
-meas tran pre_max max vdabs from=1n to=$seed_at
+meas tran pre_max max vdabs from=$&release_from to=$seed_at
 let pre_seed_mv = pre_max*1e3
 echo "pre_seed_mv = $&pre_seed_mv"
 if pre_max > 1e-4

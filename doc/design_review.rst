@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it. The
 table keeps each finding that held, with the fix adopted and the test or run that
-covers it today. Findings S1 and S2 come from a second reading of the plan. Where no
-test covers a finding yet, the table says so and the item is listed in
-``signoff/pending``.
+covers it today. Findings S1 and S2 come from a second reading of the plan, and L1 to
+L5 from a review of the first whole circuit, read from its netlists and from
+waveforms rerun at the slow corners. Where no test covers a finding yet, the table
+says so and the item is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,17 +103,58 @@ test covers a finding yet, the table says so and the item is listed in
      - The range ratio has about 0.015 of room at the top.
      - Minor
      - ΔC centred on 1.15.
-     - range_ratio at every corner; the re-centring after extraction waits for layout.
+     - range_ratio at every corner, on the extracted core, tail and bank. At tt the
+       extracted circuit gives 1.145 (38 nH) and 1.153 (31 nH), so no re-centring was
+       needed.
    * - S1
      - Margin and amplitude must hold on extracted transistors, but the benches run the
        schematics, so layout resistance in the pairs and bank is never counted.
      - Serious
-     - Run the margin and tran benches with the extracted core, tail and bank in place,
-       failing if a netlist is missing.
-     - Not built yet: no layout exists. Listed in ``signoff/pending``.
+     - Run every bench of the whole circuit with the extracted core, tail and bank in
+       place, failing if a netlist is missing.
+     - ``signoff/fantail.toml`` gives each drawn cell its layout, and the benches
+       simulate its extraction with parallel fingers merged (``make layout``). The
+       cells' own configurations hold DRC, LVS and one row each.
    * - S2
      - No measure shows that OUTP and OUTN reach CMOS levels, and OUTN is not measured.
      - Serious
      - The tran bench measures both outputs' steady-state levels and the duty of OUTN.
      - Project rows output_high (above 90 % of VDD), output_low (below 10 %) and
        output_duty_n at every corner.
+   * - L1
+     - The tail's enable switch sits between IREF and the gate filter near threshold at
+       ss_cold and sets a time constant near 270 ns. The tail reaches 90 % 220 ns after
+       EN, and the amplitude sags by 7 % as the gate recovers after start-up.
+     - Serious
+     - The pass device is removed, so only the 3.2 kΩ rppd sits in the filter path. With
+       EN low both ends of the filter are pulled to VDD.
+     - Project row tail_settle (at most 100 ns from the enable edge) at every corner.
+   * - L2
+     - The carrier moves with the passives, from -4.5 % (fast MOS, wcs passives) to
+       +6.9 % (slow MOS, bcs passives) with 31 nH in range 0.
+     - Minor
+     - None. carrier_frequency binds at tt, and the spread is a datasheet figure.
+     - The crossing corners of ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - L3
+     - With the seed coil's unequal shunt capacitances the tran bench stops on its
+       pre-seed check and gives no figures.
+     - Serious
+     - The check reads the 10 ns before the seed, where the seed must dominate, still
+       against 0.1 mV. The enable-edge kick is printed as edge_kick_mv.
+     - Project rows asymmetric_startup_time, asymmetric_amplitude, asymmetric_duty and
+       asymmetric_duty_n at tt and ss_cold, and asymmetric_carrier at tt.
+   * - L4
+     - One of 20 mismatch samples of the buffer alone gave a duty of 44.9 % at
+       ss_cold, and no row judged the duty under mismatch.
+     - Serious
+     - None needed in the whole circuit, where the tank's swing is larger.
+     - Project rows duty_mismatch_low and duty_mismatch_high, 10 samples at ss_cold,
+       ss_hot and ff_cold in both ranges with 31 nH, on the duty bench.
+   * - L5
+     - The buffer's first stages are self-biased through 195 kΩ, with neither their
+       start-up nor the stability of that loop shown.
+     - Minor
+     - None needed.
+     - Project rows buffer_bias_settle (quiet run of the tran bench, at most 100 ns
+       from the enable edge) and buffer_bias_margin (loop bench, phase margin of at
+       least 60 degrees from two current injections, ``fantail.loop``).

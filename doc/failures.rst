@@ -109,14 +109,83 @@ In 20 fixed-seed mismatch samples at ss_cold with 0.3 V peak at 1.3 GHz, the fir
 sizes gave a duty sigma of 5.0 %, with samples from 34 to 57 %. Runs with mismatch
 on one group of devices at a time showed the small second stage dominating. The
 second stage was doubled and the first stage moved to 2 µm and 4 µm at 0.2 µm,
-which gave a sigma of 1.86 % (44.9 to 53.3 %). The duty rows are judged at the
-corners without mismatch, so this spread is not covered by a row.
+which gave a sigma of 1.86 % (44.9 to 53.3 %), one sample still under 45 %. In the
+whole circuit the tank drives the buffer with about 0.34 V peak on each side, and
+20 fixed-seed samples of the kicked duty bench at ss_cold, 31 nH, range 0 gave
+49.97 to 52.07 % for the two outputs (schematic, before the layout). The rows
+duty_mismatch_low and duty_mismatch_high now judge both outputs over 10 samples at
+ss_cold, ss_hot and ff_cold in both ranges, so the buffer was left as it is.
 
 Asymmetric coil kicks the tank at the enable edge
 -------------------------------------------------
-The start-up transient was run once at tt with the seed coil's unequal shunt
-capacitances (0.163 pF and 0.10 pF) in place of the symmetric 0.13 pF
-(``make asymmetric``). The common-mode step at the enable edge converts to 0.37 mV
-across the tank, even with the 50 Ω bench resistor holding it, and the bench stops
-on its 0.1 mV pre-seed check, so the run gave no figures. No fix is adopted yet; the
-case is listed as open.
+The start-up transient was run at tt with the seed coil's unequal shunt
+capacitances (0.163 pF and 0.10 pF) in place of the symmetric 0.13 pF. The
+common-mode step at the enable edge converts to 0.37 mV across the tank, even with
+the 50 Ω bench resistor holding it, and the bench stopped on its 0.1 mV pre-seed
+check, which then looked at the whole time from 1 ns to the seed. A waveform of the
+same case (schematic, tt, 38 nH) shows the kick at 20.2 ns, down to 0.03 mV by
+22 ns and to 1 µV in the last 2 ns before the seed at 51.7 ns. The kick comes from
+the buffer's first-stage inputs, which rest at VDD while EN is low and drop to
+their bias point through the coupling MIMs, so it belongs to the enable edge and
+not to the seed. The check now reads the 10 ns before the seed, still against
+0.1 mV, and the bench prints the whole-window figure as edge_kick_mv. With the
+seed coil the tt runs then gave 0.0066 mV before the seed, 0.37 mV at the edge,
+start-up in 36.5 ns and 697 mV with 31 nH (``signoff sim`` of the tran bench at
+tt, schematic). The case is kept as the asymmetric rows at tt and ss_cold.
+
+Tail enable switch set the filter's time constant
+-------------------------------------------------
+The PMOS pass device between IREF and the tail's gate filter had both ends near
+0.54 V at ss_cold with its gate at 0 V, so it ran near threshold and set a time
+constant near 270 ns against the 1.8 pF tail gate. The review of the landed circuit
+read a tail 90 % time of 220 ns at ss_cold. The pass device was removed. With EN
+low the two pull-ups hold both ends of the rppd filter at VDD and the host sink is
+off, so nothing is lost. The tran bench's quiet run then gave 34.5 ns at ss_cold
+(schematic), and the row tail_settle holds it to 100 ns at every corner.
+
+Bank switch lifted past 1.5 V by the faster start-up
+----------------------------------------------------
+Once the tail settled in 35 ns at ss_cold, the tank reached full swing before the
+bank's bias divider had pulled the switch nodes down from VDD, where they rested
+with EN low in range 1. The tran bench gave 1.537 V across the switch at ss_cold,
+38 nH, range 1 (schematic). The control now holds BANK_ON high while EN is low
+(a NAND of RANGE and EN), so the switch is on and its nodes rest at VSS. After the
+enable edge the tank's common-mode rise lifts them through the MIMs toward
+mid-supply while the divider settles them there. The same run gave 1.095 V, with
+the nodes between -0.1 V at the edge and 1.02 V in steady state.
+
+Bank switch loss over budget at ss_hot
+--------------------------------------
+The bank's own bench gave 73.4 µS of loss across the tank at 1.0 GHz with the
+switch on at ss_hot (schematic, 24 µm switch), over the 65 µS budget. The switch
+was widened to 30 µm, which gave 57.9 µS on the schematic and 58.3 µS on the
+extracted layout, for 1.7 fF more off-state residue at tt.
+
+Core cross-coupling doubled the LP-LN capacitance
+-------------------------------------------------
+The first core layout ran both gate tracks side by side across the full width of
+the pairs and gave 19 fF between LP and LN in the extraction. The gates were
+rerouted so that each net has one full-width drain track and one full-width gate
+track, which gave 9.5 fF.
+
+Extracted fingers tripled the transient time
+--------------------------------------------
+Magic writes each finger of a drawn transistor as a device of its own, 52 in the
+core and 56 in the tail, and the ratio bench took 2 min 55 s at tt against 1 min 2 s
+on the schematic. Merging the fingers into one device of ng fingers changed the
+circuit, because the kit's model gives a device of several fingers less fringe and
+overlap capacitance when pre_layout is 0. An AC run of the extracted core at tt
+gave 280.4 fF across LP and LN finger by finger and 235.0 fF merged that way. The
+netlist that the whole-circuit benches simulate now merges the fingers of each
+transistor into one device with m equal to their count (``python3 -m
+fantail.merge``), which gave 280.4 fF and the same conductance as the fingers, the
+same range ratio of 1.1449 and 1.1529 at tt, and 1 min 11 s. The kit draws the
+threshold mismatch of such a device once with a sigma scaled by 1/sqrt(m), as for m
+fingers, and its width mismatch once for all m fingers, which overstates that term.
+
+Tail current probe lost in the extracted tail
+---------------------------------------------
+The tran and margin benches read the tail current from the tail transistor's own
+drain current, and the extracted tail has 50 renumbered fingers in its place. The
+route from the tail to the core is now an estimated wire of 0.5 Ω in
+``spice/fantail.sp``, and the benches read the current through it.

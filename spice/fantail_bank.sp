@@ -1,4 +1,4 @@
-.subckt fantail_bank LP LN BANK_ON BANK_OFF EN VDD VSS
+.subckt fantail_bank LP LN BANK_ON EN VDD VSS
 
 * fixed tank cap
 * trimmed on the typical kicked run to 1.000 GHz with 38 nH; 13.5 fF is all the
@@ -10,8 +10,9 @@ xcfix LP LN cap_cmim w=3u l=3u
 * running tank sees is about 20 % below the small-signal one
 xcp LP SP cap_cmim w=16.6u l=16.6u
 xcn LN SN cap_cmim w=16.6u l=16.6u
-* 36 ohm at ss_hot; odd finger count loads SP and SN alike
-xsw SP BANK_ON SN VSS sg13_lv_nmos w=24u l=0.13u ng=5
+* 30u keeps the on-state loss across the tank under 65 uS at ss_hot; the odd finger
+* count loads SP and SN alike
+xsw SP BANK_ON SN VSS sg13_lv_nmos w=30u l=0.13u ng=5
 
 * switch nodes to ground while on
 xpdp SP BANK_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -29,9 +30,8 @@ xdbot BOT EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 xrfp MID SP VSS rhigh w=0.5u l=12.3u
 xrfn MID SN VSS rhigh w=0.5u l=12.3u
 
-* with EN low and the bank off, MID, SP and SN rest at VDD. The bias must reach mid-supply
-* well inside the 45 ns the tank takes to reach full swing, or SP passes 1.5 V at ff_cold,
-* so the divider and feeds are kept low (about 20 ns by hand estimate).
-* BANK_ON alone steers the bank; BANK_OFF is not used inside it.
+* with EN low the control holds BANK_ON high, so SP and SN rest at VSS. After EN the tank's
+* common-mode rise lifts them through the MIMs toward mid-supply, and the divider settles them
+* there (about 20 ns by hand estimate) before the tank reaches full swing.
 
 .ends

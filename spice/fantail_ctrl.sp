@@ -15,6 +15,8 @@ xenb ENB EN VDD VSS sg13g2_inv_1
 xeno ENO EN VDD VSS sg13g2_buf_2
 
 * bank select
-xbank_on BANK_ON RANGE VDD VSS sg13g2_inv_1
+* the bank is held on while EN is low, so its switch nodes rest at VSS and not at VDD, where
+* the fast start-up would lift them past 1.5 V before the bias divider settles
+xbank_on BANK_ON RANGE EN VDD VSS sg13g2_nand2_1
 xbank_off BANK_OFF RANGE VDD VSS sg13g2_buf_1
 .ends

@@ -17,9 +17,9 @@ complementary CMOS outputs for the class-E driver's inverters.
  IREF ──► fantail_tail ──TAIL──► fantail_core ──── LP ┼──┐
  (20 µA)  PMOS mirror 1:25       NMOS and PMOS    ─── LN ┼─┐│  coil (off-core)
           gate RC filter         cross-coupled          │ ││  38 or 31 nH, 45 Ω
-             ▲ ENO, ENB          pairs                  │ ││
+             ▲ ENO               pairs                  │ ││
              │                                          │ ││
- EN ────► fantail_ctrl ──BANK_ON, BANK_OFF──► fantail_bank ├─┤  fixed MIM and
+ EN ────► fantail_ctrl ──────BANK_ON────────► fantail_bank ├─┤  fixed MIM and
  RANGE ─► (kit cells)                         on LP, LN     ││  MIM–NMOS–MIM
              │ ENO, ENB                                     ││
              └──────────────► fantail_buf ◄──── LP, LN ─────┘│
@@ -29,64 +29,91 @@ complementary CMOS outputs for the class-E driver's inverters.
 
 ## Results
 
-Figures from the clean-clone CI run of commit b75cdf9 on 2026-12-22 (`.ci/run`,
-which calls `make check`; SIGNOFF OPEN, 755 s on 8 cores, of which the specification
-rows took 688 s and the planted fault 64 s). Every
-figure is from the schematic: the blocks are simulated as transistors with
-estimated wire loads, and no layout is drawn yet. A row of the specification that
-requires extracted transistors is therefore still open even where the schematic
-meets it.
+Figures from the clean-clone CI run of commit RUNCOMMIT on 2026-12-23 (`.ci/run`,
+which calls `make check`; SIGNOFF OPEN, RUNTIME). The core, the tail and the bank are
+drawn (`layout/`) and every bench of the whole circuit simulates their extracted
+netlists, with the parallel fingers of each transistor merged into one multiplied
+device. The buffer and the control stay schematics by the plan, with estimated wire
+loads for the routes between the blocks, so signoff labels each row "met on the
+schematic". The column "from" says which.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.81 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | schematic | met on the schematic; extracted run pending |
-| startup_time | at most 500 ns | 226 ns | ss_cold, 31 nH, range 0 | schematic | met |
-| amplitude | at least 300 mV | 650 mV | ss_hot, 31 nH, range 0 | schematic | met on the schematic; extracted run pending |
-| range_ratio | 1.10 to 1.20 | 1.185 (least 1.126) | ss_hot, 31 nH | schematic | met |
-| supply_pushing | at most 3 % | 1.99 % | ff_cold, 38 nH, range 1 | schematic | met |
-| supply_power | at most 1.2 mW | 0.960 mW | tt, 31 nH, range 1 | schematic | met |
+| startup_margin | at least 1.5 | 2.83 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted core, tail, bank | met |
+| startup_time | at most 500 ns | 38.6 ns | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
+| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
+| range_ratio | 1.10 to 1.20 | 1.181 (least 1.122) | ss_hot, 31 nH | extracted core, tail, bank | met |
+| supply_pushing | at most 3 % | 2.39 % | ss_cold, 38 nH, range 1 | extracted core, tail, bank | met |
+| supply_power | at most 1.2 mW | 0.959 mW | tt, 31 nH, range 1 | extracted core, tail, bank | met |
 | model_frequency | within ±2 % | none | | model | pending: the model is not built |
 | phase_noise (stretch) | at most -110 dBc/Hz | none | | model | not built; gates nothing |
-| carrier_frequency | within ±3 % | +1.52 % | tt, 31 nH | schematic | met |
-| output_duty | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | schematic | met |
+| carrier_frequency | within ±3 % | +1.54 % (38 nH: -0.21 %) | tt, 31 nH | extracted core, tail, bank | met |
+| output_duty | 45 to 55 % | 52.4 % | ss_hot, 31 nH, range 1 | extracted core, tail, bank | met |
 | logic_bench | 0 failures | none | | | pending: RTL and bench not written |
 | logic_routing | 0 violations | none | | | pending: flow not run |
 | logic_setup_slack | at least 0 ns | none | | | pending: flow not run |
 | logic_hold_slack | at least 0 ns | none | | | pending: flow not run |
 
-The project adds rows of its own in `signoff/fantail.toml`.
+The project adds rows of its own in `signoff/fantail.toml`, all on the same
+circuit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | idle_current | at most 1 µA at tt | 0.012 µA | tt | met |
 | power_up_current | at most 1 µA at tt | 0.013 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
-| switch_voltage | at most 1.5 V | 1.438 V | ff_cold, 38 nH, range 1 | met |
-| switch_voltage_push | at most 1.5 V | 1.380 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 105.1 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -2.4 % | ff_cold, 31 nH, range 0 | met |
-| output_duty_n | 45 to 55 % | 52.5 % | ss_hot, 38 nH, range 1 | met |
+| switch_voltage | at most 1.5 V | 1.361 V | ff_cold, 38 nH, range 0 | met |
+| switch_voltage_push | at most 1.5 V | 1.376 V | ss_cold, 31 nH, range 0 | met |
+| output_high (peak) | at least 90 % of VDD | 105.2 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -2.5 % | ff_cold, 38 nH, range 0 | met |
+| output_duty_n | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | met |
+| tail_settle | at most 100 ns from EN | 33.8 ns | ss_cold | met |
+| buffer_bias_settle | at most 100 ns from EN | 38.1 ns | ss_cold, 31 nH | met |
+| buffer_bias_margin | at least 60 degrees | 98.9 | ss_cold | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.09 to 53.73 % | ss_cold and ss_hot, 31 nH | met |
+| asymmetric_startup_time | at most 500 ns | 38.5 ns | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.55 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.68 to 51.26 % | ss_cold, 38 nH, seed coil's shunts | met |
+
+Each drawn cell has its own configuration with DRC, LVS and one row on the cell
+alone.
+
+| cell | size | row | limit | worst figure (extracted) |
+|---|---|---|---|---|
+| fantail_core | 19.96 × 19.76 µm | core_conductance | at least 2.13 mS | 2.78 mS at ss_hot |
+| fantail_tail | 45.12 × 11.1 µm | tail_current | 420 to 580 µA | 457 to 540 µA |
+| fantail_bank | 50.4 × 21.45 µm | bank_on_loss | at most 65 µS | 58.3 µS at ss_hot |
 
 The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
 seed, because the symmetric deck otherwise starts from round-off before the tail
-reaches 90 % (Design failures, "Round-off starts the tank before the seed"). The
-output duty has been run under mismatch only in the buffer's own bench, where 20
-samples at ss_cold with 0.3 V peak at 1.3 GHz spread from 44.9 to 53.3 %, one of
-them below the 45 % limit; this is listed in `signoff/pending`.
+reaches 90 % (Design failures, "Round-off starts the tank before the seed"). Its
+pre-seed check reads the 10 ns before the seed, and the kick of the enable edge
+is printed apart as edge_kick_mv (0.37 mV at tt with the seed coil's unequal shunt
+capacitances). The crossings of the ranges beyond the locked corners are recorded
+in `doc/crossings.rst`, where the carrier spreads from -4.1 % to +5.5 %.
 
 ## Use
 
     make          # the whole circuit at typical: frequency, amplitude, margin and power, both ranges and coils
     make check    # the tests: pytest, then signoff run signoff/fantail.toml, whole
 
-`make check` is the test command that CI runs (`.ci/run`). `make tables` writes the
-gm/ID tables under `build/tables` and prints the core's stack budget; `make
-startup` and `make mc` run the start-up transient at every corner and the margin
-over 100 mismatch samples at the slow corners, and `make asymmetric` runs the
-start-up transient with the seed coil's unequal shunt capacitances, outside CI.
+`make check` is the test command that CI runs (`.ci/run`): the pytest tests, `make
+layout`, then `signoff run` on every configuration in `signoff/`. `make layout`
+draws the core, tail and bank into `build/gds`, renders `doc/fantail_*.png`
+(generated files, made by the layout scripts), extracts each cell with `signoff
+extract` into `build/magic`, and merges parallel fingers into `build/merged`
+(`python3 -m fantail.merge`). `make tables` writes the gm/ID tables under
+`build/tables` and prints the core's stack budget. Outside CI, `make startup` and
+`make mc` run the start-up transient at every corner and the margin over 100
+mismatch samples at the slow corners, `make asymmetric` runs the start-up transient
+at typical with the seed coil's unequal shunt capacitances, and `make crossings`
+runs each block's shortest bench at the crossings of the ranges
+(`bench/crossings.toml`).
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Its last
+machines, with ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`
+and the IHP SG13G2 kit under `$PDK_ROOT`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. While rows of the
 specification are open, the verdict is SIGNOFF OPEN, and every open row and every
 part not built yet is listed with its reason in `signoff/pending`, which CI prints.
@@ -106,12 +133,14 @@ part not built yet is listed with its reason in `signoff/pending`, which CI prin
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads |
-| `bench/` | ngspice testbenches (margin, tran, ratio, push, idle, power_up) and their fixtures (coil, host bias sink, class-E load) |
-| `fantail/` | Python: the margin measurement, the gm/ID tables and their reader |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads of the routes between blocks |
+| `layout/` | one KLayout script a drawn cell (core, tail, bank), placing the kit's PCells one at a time |
+| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, and core, tail and bank for the drawn cells), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
+| `fantail/` | Python: the margin and loop-gain measurements, the finger merge of extracted netlists, the gm/ID tables and their reader |
+| `signoff/` | the locked limits, the project's configurations (the whole circuit and each drawn cell) and the pending list |
 | `tests/` | pytest tests, with `tests/faults/` for planted faults |
-| `doc/` | the design review table and the failure log |
+| `doc/` | the design review table, the failure log, the crossings and the layout plots |
 
 The gm/ID tables come from `python3 -m fantail.tables`, which writes them under
-`build/`; no generated file is committed.
+`build/`. The layout plots in `doc/` are the only generated files committed, and
+`make layout` remakes them.
