@@ -29,8 +29,10 @@ complementary CMOS outputs for the class-E driver's inverters.
 
 ## Results
 
-Figures from the clean-clone CI run of commit RUNCOMMIT on 2026-12-23 (`.ci/run`,
-which calls `make check`; SIGNOFF OPEN, RUNTIME). The core, the tail and the bank are
+Figures from the clean-clone CI run of commit e80002f on 2026-12-23 (`.ci/run`,
+which calls `make check`; SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn cell,
+1156 s on 8 cores, of which the whole circuit's specification rows took 1060 s and
+its planted fault 71 s). The core, the tail and the bank are
 drawn (`layout/`) and every bench of the whole circuit simulates their extracted
 netlists, with the parallel fingers of each transistor merged into one multiplied
 device. The buffer and the control stay schematics by the plan, with estimated wire
