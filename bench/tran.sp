@@ -59,9 +59,11 @@ echo "tail_ua = $&tail_ua"
 * buffer self-bias, settled once each first stage's input is within 10 mV of its output
 let bias_p = abs(v(xdut.xbuf.first_p) - v(xdut.xbuf.in_p))
 let bias_n = abs(v(xdut.xbuf.first_n) - v(xdut.xbuf.in_n))
-let bias_end = -1
-meas tran bias_end max bias_p from=400n to=420n
-if bias_end < 0 | bias_end > 0.005
+let bias_end_p = -1
+let bias_end_n = -1
+meas tran bias_end_p max bias_p from=400n to=420n
+meas tran bias_end_n max bias_n from=400n to=420n
+if bias_end_p < 0 | bias_end_n < 0 | bias_end_p > 0.005 | bias_end_n > 0.005
   echo "tran: the buffer bias is not settled at the end of the quiet run"
   quit 1
 end

@@ -46,13 +46,16 @@ says so and the item is listed in ``signoff/pending``.
      - The tran bench applies the seed when a quiet run shows the tail at 90 %, checks
        the tank under 0.1 mV before the seed, runs 900 ns and reads a flat last 100 ns.
        The design has gain long before the tail reaches 90 %, so the bench holds the
-       tank quiet with 50 Ω across it until the seed (see the failure log).
+       tank quiet with 50 Ω across it until the seed (see the failure log). The check
+       reads the 10 ns before the seed (L3).
      - startup_time at every corner; tran prints t_tail90_ns and pre_seed_mv.
    * - R5
      - An off bank switch biased at VDD is lifted above 1.5 V by the tank swing.
      - Serious
-     - Switch nodes held at mid-supply by an rhigh divider while off, fast enough to
-       settle before the tank reaches full swing.
+     - Switch nodes held at mid-supply by an rhigh divider while off. While EN is low
+       the control holds the bank on, so the nodes rest at VSS and rise toward
+       mid-supply with the tank's common mode after the enable edge (see the failure
+       log, "Bank switch lifted past 1.5 V by the faster start-up").
      - Project rows switch_voltage (tran) and switch_voltage_push (push) at every corner.
    * - R6
      - The buffer drew about 0.3 mA with EN low.
@@ -103,9 +106,10 @@ says so and the item is listed in ``signoff/pending``.
      - The range ratio has about 0.015 of room at the top.
      - Minor
      - ΔC centred on 1.15.
-     - range_ratio at every corner, on the extracted core, tail and bank. At tt the
-       extracted circuit gives 1.145 (38 nH) and 1.153 (31 nH), so no re-centring was
-       needed.
+     - range_ratio at every corner, on the extracted core, tail and bank. The
+       clean-clone CI run of e80002f gave 1.122 to 1.181 over the locked corners, and
+       ``signoff sim`` of the ratio bench at tt gave 1.145 (38 nH) and 1.153 (31 nH)
+       on the extracted cells, so no re-centring was made.
    * - S1
      - Margin and amplitude must hold on extracted transistors, but the benches run the
        schematics, so layout resistance in the pairs and bank is never counted.
@@ -127,7 +131,8 @@ says so and the item is listed in ``signoff/pending``.
        EN, and the amplitude sags by 7 % as the gate recovers after start-up.
      - Serious
      - The pass device is removed, so only the 3.2 kΩ rppd sits in the filter path. With
-       EN low both ends of the filter are pulled to VDD.
+       EN low both ends of the filter are pulled to VDD. The clean-clone CI run of
+       e80002f gave 33.8 ns at ss_cold on the extracted tail.
      - Project row tail_settle (at most 100 ns from the enable edge) at every corner.
    * - L2
      - The carrier moves with the passives, from -4.5 % (fast MOS, wcs passives) to
@@ -147,14 +152,18 @@ says so and the item is listed in ``signoff/pending``.
      - One of 20 mismatch samples of the buffer alone gave a duty of 44.9 % at
        ss_cold, and no row judged the duty under mismatch.
      - Serious
-     - None needed in the whole circuit, where the tank's swing is larger.
+     - None needed in the whole circuit, where the tank's swing is larger. The
+       clean-clone CI run of e80002f gave 50.09 to 53.73 % over the samples on the
+       extracted core, tail and bank. These rows pass on the landed buffer too, and
+       the buffer-alone case at 0.3 V peak is not kept as a row.
      - Project rows duty_mismatch_low and duty_mismatch_high, 10 samples at ss_cold,
        ss_hot and ff_cold in both ranges with 31 nH, on the duty bench.
    * - L5
      - The buffer's first stages are self-biased through 195 kΩ, with neither their
        start-up nor the stability of that loop shown.
      - Minor
-     - None needed.
+     - None needed. The clean-clone CI run of e80002f gave 38.1 ns and 98.9 degrees
+       at worst, both at ss_cold. These rows pass on the landed buffer too.
      - Project rows buffer_bias_settle (quiet run of the tran bench, at most 100 ns
        from the enable edge) and buffer_bias_margin (loop bench, phase margin of at
        least 60 degrees from two current injections, ``fantail.loop``).

@@ -141,45 +141,55 @@ constant near 270 ns against the 1.8 pF tail gate. The review of the landed circ
 read a tail 90 % time of 220 ns at ss_cold. The pass device was removed. With EN
 low the two pull-ups hold both ends of the rppd filter at VDD and the host sink is
 off, so nothing is lost. The tran bench's quiet run then gave 34.5 ns at ss_cold
-(schematic), and the row tail_settle holds it to 100 ns at every corner.
+(``signoff sim`` of the tran bench at ss_cold, schematic), and 33.8 ns on the
+extracted tail in the clean-clone CI run of e80002f, with no overshoot in the tail
+current at ss_cold or ff_cold. The row tail_settle holds it to 100 ns at every
+corner.
 
 Bank switch lifted past 1.5 V by the faster start-up
 ----------------------------------------------------
 Once the tail settled in 35 ns at ss_cold, the tank reached full swing before the
 bank's bias divider had pulled the switch nodes down from VDD, where they rested
 with EN low in range 1. The tran bench gave 1.537 V across the switch at ss_cold,
-38 nH, range 1 (schematic). The control now holds BANK_ON high while EN is low
+38 nH, range 1 (``signoff sim`` of the tran bench at ss_cold, schematic). The control now holds BANK_ON high while EN is low
 (a NAND of RANGE and EN), so the switch is on and its nodes rest at VSS. After the
 enable edge the tank's common-mode rise lifts them through the MIMs toward
-mid-supply while the divider settles them there. The same run gave 1.095 V, with
-the nodes between -0.1 V at the edge and 1.02 V in steady state.
+mid-supply while the divider settles them there. A rerun of that case with the
+change gave 1.095 V, with the nodes between -0.1 V at the edge and 1.02 V in steady
+state (schematic). On the extracted bank the clean-clone CI run of e80002f gave at
+most 1.361 V, and a rerun of its ff_cold, 38 nH, range 1 case with saved waveforms
+showed the nodes dipping to -0.14 V at the enable edge, as BANK_ON falls, and
+swinging from 0.26 to 1.15 V in steady state.
 
 Bank switch loss over budget at ss_hot
 --------------------------------------
 The bank's own bench gave 73.4 µS of loss across the tank at 1.0 GHz with the
-switch on at ss_hot (schematic, 24 µm switch), over the 65 µS budget. The switch
-was widened to 30 µm, which gave 57.9 µS on the schematic and 58.3 µS on the
-extracted layout, for 1.7 fF more off-state residue at tt.
+switch on at ss_hot (``signoff sim`` of the bank bench, schematic, 24 µm switch),
+over the 65 µS budget. The switch was widened to 30 µm, which gave 57.9 µS on the
+schematic in the same bench and 58.3 µS on the extracted layout in the clean-clone
+CI run of e80002f, for 1.7 fF more off-state residue at tt (schematic).
 
 Core cross-coupling doubled the LP-LN capacitance
 -------------------------------------------------
 The first core layout ran both gate tracks side by side across the full width of
-the pairs and gave 19 fF between LP and LN in the extraction. The gates were
-rerouted so that each net has one full-width drain track and one full-width gate
-track, which gave 9.5 fF.
+the pairs and gave 19 fF between LP and LN in its ``signoff extract`` netlist. The
+gates were rerouted so that each net has one full-width drain track and one
+full-width gate track, which gave 9.5 fF in the same extraction of the final
+layout.
 
 Extracted fingers tripled the transient time
 --------------------------------------------
 Magic writes each finger of a drawn transistor as a device of its own, 52 in the
 core and 56 in the tail, and the ratio bench took 2 min 55 s at tt against 1 min 2 s
-on the schematic. Merging the fingers into one device of ng fingers changed the
+on the schematic (``signoff sim`` of the ratio bench at tt, extracted and schematic). Merging the fingers into one device of ng fingers changed the
 circuit, because the kit's model gives a device of several fingers less fringe and
-overlap capacitance when pre_layout is 0. An AC run of the extracted core at tt
-gave 280.4 fF across LP and LN finger by finger and 235.0 fF merged that way. The
+overlap capacitance when pre_layout is 0. A scratch AC run of the extracted core
+alone at tt, with TAIL at 0.87 V and LP and LN at 0.38 V, gave 280.4 fF across LP and LN finger by finger and 235.0 fF merged that way. The
 netlist that the whole-circuit benches simulate now merges the fingers of each
 transistor into one device with m equal to their count (``python3 -m
-fantail.merge``), which gave 280.4 fF and the same conductance as the fingers, the
-same range ratio of 1.1449 and 1.1529 at tt, and 1 min 11 s. The kit draws the
+fantail.merge``), which gave 280.4 fF and the same conductance as the fingers in
+that run, and the same range ratio of 1.1449 and 1.1529 at tt in 1 min 11 s
+(``signoff sim`` of the ratio bench at tt, extracted). The kit draws the
 threshold mismatch of such a device once with a sigma scaled by 1/sqrt(m), as for m
 fingers, and its width mismatch once for all m fingers, which overstates that term.
 
@@ -189,3 +199,13 @@ The tran and margin benches read the tail current from the tail transistor's own
 drain current, and the extracted tail has 50 renumbered fingers in its place. The
 route from the tail to the core is now an estimated wire of 0.5 Ω in
 ``spice/fantail.sp``, and the benches read the current through it.
+
+Bank layout script refused a smaller switched MIM
+-------------------------------------------------
+The range fault first set the switched MIMs' side to 6.6 µm in both the netlist and
+``layout/fantail_bank.py``. The script places the fixed MIM 10 µm above the switched
+MIMs' lower edge, so with 6.6 µm sides its plates no longer reached the LP and LN
+plates, and ``signoff extract`` refused the layout, which is no catch. The fault now
+uses 11.6 µm sides, one mistyped digit, which the script draws and LVS matches, and
+the clean-clone CI run of e80002f reported it caught by range_ratio. The script
+still cannot draw switched MIMs smaller than about 10 µm.

@@ -5,38 +5,17 @@ import sys
 
 import numpy as np
 
+from fantail.wrdata import read_two_complex
+
 
 def read_admittances(path):
     """Frequency, total and coil admittance from the margin bench's wrdata file.
 
-    The file holds, per line: f, Re Z_total, Im Z_total, f, Re Z_coil, Im Z_coil,
-    each impedance the differential voltage for 1 A driven across the tank.
+    Each impedance in the file is the differential voltage for 1 A driven across
+    the tank: Z_total first, then Z_coil.
     """
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 6:
-                raise ValueError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 3:
-        raise ValueError(f"{path}: {len(rows)} points, too few for a sweep")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a value is not finite")
-    frequency = data[:, 0]
-    if not np.allclose(frequency, data[:, 3], rtol=1e-9):
-        raise ValueError(f"{path}: the two sweeps do not share their frequencies")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: frequency does not rise")
-    total = 1 / (data[:, 1] + 1j * data[:, 2])
-    coil = 1 / (data[:, 4] + 1j * data[:, 5])
-    return frequency, total, coil
+    frequency, total, coil = read_two_complex(path)
+    return frequency, 1 / total, 1 / coil
 
 
 def tank_margin(frequency, total, coil):

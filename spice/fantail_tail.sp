@@ -12,7 +12,7 @@ xrfilt IREF GATE VDD rppd w=0.5u l=6u
 
 * tail
 * 25 units as one device, 6 um fingers; 483 uA with 0.34 V across it at tt. At ss_cold
-* the core stack leaves it 0.10 V, so it runs at its knee near 395 uA
+* the core stack leaves it 0.10 V, so it runs at its knee near 390 uA
 xmtail TAIL GATE VDD VDD sg13_lv_pmos w=300u l=0.35u ng=50
 
 * enable pull-ups

@@ -90,10 +90,12 @@ alone.
 The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
 seed, because the symmetric deck otherwise starts from round-off before the tail
 reaches 90 % (Design failures, "Round-off starts the tank before the seed"). Its
-pre-seed check reads the 10 ns before the seed, and the kick of the enable edge
-is printed apart as edge_kick_mv (0.37 mV at tt with the seed coil's unequal shunt
-capacitances). The crossings of the ranges beyond the locked corners are recorded
-in `doc/crossings.rst`, where the carrier spreads from -4.1 % to +5.5 %.
+pre-seed check reads the 10 ns before the seed, and the kick of the enable edge is
+printed apart as edge_kick_mv. With the seed coil's unequal shunt capacitances the
+same CI run gave 0.35 mV at the edge and 0.0065 mV before the seed at tt. The
+crossings of the ranges beyond the locked corners are recorded in
+`doc/crossings.rst`, where `make crossings` on the extracted core, tail and bank
+spread the carrier from -4.1 % to +5.5 %.
 
 ## Use
 
