@@ -29,10 +29,11 @@ complementary CMOS outputs for the class-E driver's inverters.
 
 ## Results
 
-Figures from the clean-clone CI run of commit e80002f on 2026-12-23 (`.ci/run`,
-which calls `make check`; SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn cell,
-1156 s on 8 cores, of which the whole circuit's specification rows took 1060 s and
-its planted fault 71 s). The core, the tail and the bank are
+Figures from the clean-clone CI run of commit 0312ab1 on 2026-12-23 (`.ci/run`,
+which calls `make check`; SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for
+each drawn cell, 1035 s on 8 cores, of which the whole circuit's specification rows
+took 924 s and its planted fault 83 s). The run of e80002f before it gave the same
+figures. The core, the tail and the bank are
 drawn (`layout/`) and every bench of the whole circuit simulates their extracted
 netlists, with the parallel fingers of each transistor merged into one multiplied
 device. The buffer and the control stay schematics by the plan, with estimated wire
