@@ -7,7 +7,7 @@ CROSSINGS := bench/crossings.toml
 SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 
-.PHONY: all main tables startup mc asymmetric crossings check test signoff layout model datasheet clean
+.PHONY: all main tables startup mc asymmetric crossings check test signoff layout model datasheet logic flow clean
 
 all: main
 
@@ -60,9 +60,24 @@ layout:
 	  $(PYTHON) -m fantail.merge build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# the model bench at typical for both ranges and coils, then the model's longer records
+# (describing function, phase noise from 10 kHz to 10 MHz) for each case
+model: layout
+	$(SIM) model --corner tt --out build/model
+	for run in build/model/spec/model/*/; do $(PYTHON) -m fantail.model $$run || exit 1; done
+
+# the datasheet's results table and plots from a signoff run of the whole circuit, which is
+# named in them, for example make datasheet RUN="clean-clone CI run of 0312ab1"
+RUN_DIR ?= build/signoff/fantail
+datasheet:
+	$(PYTHON) -m fantail.datasheet --run-dir $(RUN_DIR) --run "$(RUN)" --config $(CONFIG)
+
+logic:
+	sh tb/run.sh build/logic
+
+# the control through the stock OpenROAD flow; rewrites spice/fantail_ctrl.sp from its final netlist
+flow:
+	sh flow/run.sh --update build/flow
 
 clean:
 	rm -rf build

@@ -39,7 +39,8 @@ says so and the item is listed in ``signoff/pending``.
      - Serious
      - Trim the total to L / (Rs² + ω²L²) = 0.644 pF on the typical transient.
      - carrier_frequency at tt for both coils; the margin test on an RLC with series
-       resistance (``tests/test_margin.py``). The model comparison is not built yet.
+       resistance (``tests/test_margin.py``); model_frequency, whose coil admittance
+       carries the series resistance, at every corner.
    * - R4
      - The 1 mV seed dies before the core has gain, and the tail turns on late.
      - Serious
@@ -83,13 +84,15 @@ says so and the item is listed in ``signoff/pending``.
      - The control logic has no clock, so its slack rows read nothing.
      - Minor
      - Virtual clock and port delays in the flow's constraints.
-     - Not built yet: the control is kit cells in a hand netlist; RTL, bench and flow
-       are pending.
+     - ``flow/constraint.sdc`` sets a 10 ns virtual clock with 2 ns input and output
+       delays; logic_setup_slack and logic_hold_slack at the slow and fast libraries.
+       The power-up test of ``tb/fantail_ctrl_tb.sv`` starts with unknown inputs and
+       releases them to the keepers (logic_bench).
    * - R11
      - An undriven EN floats and half-enables the tail.
      - Minor
      - Weak pull-downs on EN and RANGE.
-     - Pull-downs in ``fantail_ctrl``. The power_up bench ramps the supply with EN and
+     - Pull-downs in ``fantail_keep``. The power_up bench ramps the supply with EN and
        RANGE open; project rows power_up_current (tt) and power_up_no_pulse (every
        corner) hold the current and the class-E inverters' outputs.
    * - R12

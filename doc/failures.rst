@@ -209,3 +209,35 @@ plates, and ``signoff extract`` refused the layout, which is no catch. The fault
 uses 11.6 µm sides, one mistyped digit, which the script draws and LVS matches, and
 the clean-clone CI run of e80002f reported it caught by range_ratio. The script
 still cannot draw switched MIMs smaller than about 10 µm.
+
+Control core too small for the platform's power grid
+----------------------------------------------------
+The first floorplan of the control gave a 25 µm square core inside the platform's
+17.5 µm ring margin, and the stock flow stopped at the power grid (PDN-0185),
+because the platform places TopMetal1 and TopMetal2 straps 13.6 µm into the core
+and needs about 54 µm for them in each direction. The core is now 57.6 µm by
+56.7 µm in a die of 93.1 µm by 94.5 µm, which holds the eight cells of the
+control with room to spare.
+
+Synthesis of the control ran without a clock period
+---------------------------------------------------
+The platform reads the period that it hands to ABC from a line ``set clk_period``
+or a ``-period`` followed by a number in the SDC, and the first constraint file
+gave the period through a variable of another name, so the period file was empty.
+The SDC now sets ``clk_period``. The final netlist was the same either way.
+
+Model ran high in range 1
+-------------------------
+The first model balanced only the fundamental: the core's describing function
+against the tank's admittance. Against the model bench's own kicked transients it
+read 0.1 to 0.7 % high in range 0 and 1.2 to 2.1 % high in range 1, and missed the
+2 % row at ff_cold, 38 nH, range 1 (scratch runs of the model bench at ss_cold and
+ff_cold). The bank was ruled out with a drive of the bank alone in range 1 at
+ss_cold, whose capacitance stayed at 34.6 fF from 20 mV to 1.2 V. A Fourier
+analysis of the transistor transient at ss_cold, 38 nH, range 1 gave a third
+harmonic of 10 % of the fundamental across the tank. Range 1 has the least
+capacitance, so it shunts the core's harmonic currents least, and their reactive
+power pulls the carrier down by about 1.3 % (Groszkowski). The model now reads the
+core's third and fifth harmonic currents from the same drive runs and balances
+their reactive power in the tank, which gave -0.46 to +0.63 % over the four
+corners in the same scratch runs.

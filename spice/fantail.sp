@@ -1,6 +1,7 @@
 .subckt fantail VDD VSS IREF EN RANGE LP LN OUTP OUTN
 
 xctrl EN RANGE ENB ENO BANK_ON BANK_OFF VDD VSS fantail_ctrl
+xkeep EN RANGE VDD VSS fantail_keep
 xtail VDD IREF ENO TAIL_OUT fantail_tail
 xcore TAIL LP LN VSS fantail_core
 xbank LP LN BANK_ON ENO VDD VSS fantail_bank

@@ -1,0 +1,184 @@
+fantail datasheet
+=================
+
+fantail is a 1 GHz complementary cross-coupled LC oscillator on IHP SG13G2. It is
+the carrier source for the class-E coil driver of an implanted glucose sensor, and
+it is designed to start at 1.08 V with slow transistors at both temperature ends.
+An NMOS and a PMOS cross-coupled pair, fed from a PMOS tail mirror, cancel the loss
+of an off-core tank coil connected across LP and LN. A switched MIM bank selects one
+of two frequency ranges, and a self-biased inverter buffer turns the tank swing into
+complementary CMOS outputs for the two inverters at the input of the class-E driver.
+
+Block diagram
+-------------
+
+::
+
+   VDD ───────────┬─────────────────────────────────────┐
+                  │                                     │
+   IREF ──► fantail_tail ──TAIL──► fantail_core ──── LP ┼──┐
+   (20 µA)  PMOS mirror 1:25       NMOS and PMOS    ─── LN ┼─┐│  coil (off-core)
+            gate RC filter         cross-coupled          │ ││  38 or 31 nH, 45 Ω
+               ▲ ENO               pairs                  │ ││
+               │                                          │ ││
+   EN ────► fantail_ctrl ──────BANK_ON────────► fantail_bank ├─┤  fixed MIM and
+   RANGE ─► (kit cells)                         on LP, LN     ││  MIM–NMOS–MIM
+               │ ENO, ENB                                     ││
+               └──────────────► fantail_buf ◄──── LP, LN ─────┘│
+                                ├──► OUTP ──► class-E inverter (sg13g2_inv_8)
+                                └──► OUTN ──► class-E inverter (sg13g2_inv_8)
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 60 22
+
+   * - Block
+     - Contents
+     - Netlist
+   * - fantail_ctrl
+     - ENB and a buffered EN (ENO) from EN, and BANK_ON, the NAND of RANGE and EN
+     - kit cells, the stock OpenROAD flow's netlist of the RTL
+   * - fantail_keep
+     - weak pull-downs that hold an undriven EN or RANGE low
+     - schematic
+   * - fantail_tail
+     - PMOS mirror 1:25 from IREF with an rppd filter on the mirror gate, whose ends
+       are pulled to VDD while EN is low
+     - drawn, extracted
+   * - fantail_core
+     - NMOS and PMOS cross-coupled pairs in common centroid, the PMOS pair in its own
+       n-well tied to TAIL
+     - drawn, extracted
+   * - fantail_bank
+     - fixed MIM across the tank and a MIM–NMOS–MIM switched pair, whose switch nodes
+       are held at mid-supply by an rhigh divider while the switch is off
+     - drawn, extracted
+   * - fantail_buf
+     - per side a coupling MIM, an inverter self-biased through rhigh, an inverter and a
+       NOR with ENB, and a weak keeper between the sides
+     - schematic
+   * - coil
+     - stacked multi-spiral inductor, off-core, modelled as a lumped pi-model
+     - testbench fixture
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V. The class-E inverters are not supplied from VDD.
+   * - IREF
+     - current input
+     - 20 µA sunk by the host's bias generator, which the host turns off while EN is
+       low.
+   * - EN
+     - CMOS input
+     - High runs the oscillator. Low turns off the tail, the bank bias and the buffer
+       and holds OUTP and OUTN low. A weak pull-down keeps an undriven pin low.
+   * - RANGE
+     - CMOS input
+     - Low selects range 0 and high selects range 1. Weak pull-down.
+   * - LP, LN
+     - analog
+     - Tank nodes, wired to the off-core coil.
+   * - OUTP, OUTN
+     - CMOS outputs
+     - Complementary carrier, OUTP high while V(LP) > V(LN). Each drives one class-E
+       inverter input.
+
+Operating conditions
+--------------------
+
+The supply range is 1.08 to 1.32 V and the temperature range is -20 to 85 °C. Every
+figure in the results comes from the corners below, which move process, supply,
+temperature and passives together. The crossings that the ranges also allow
+(fast transistors at low supply and high temperature, passives against the
+transistors) are recorded in Crossings, outside the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -20 °C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 85 °C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -20 °C
+     - best case
+
+Application
+-----------
+
+Coil
+~~~~
+
+The coil is connected across LP and LN and is not part of the IP. Two coils are
+supported. The 38 nH coil has Q 5.3 at 1 GHz, and the 31 nH coil, the measured value
+of the same design, has Q 4.8 near 1.107 GHz. Both have 45 Ω of series resistance. The testbenches
+model the coil as a pi-model ("Design of Wireless Power Transfer and Data Telemetry
+System for Biomedical Applications", sections 5.9.1 and 5.11.1): the inductance in
+series with 45 Ω, 20 fF across the ends and 0.13 pF from each end to VSS. The seed
+coil's unequal shunt capacitances of 0.163 pF and 0.10 pF are run as rows of their
+own. The series resistance lowers the resonance, so range 0 is trimmed to a total
+differential capacitance of 0.644 pF, which tunes 38 nH to 1.000 GHz. The carrier's
+design value is 1.000 GHz × sqrt(38 nH / L) for a coil of L.
+
+Bias current
+~~~~~~~~~~~~
+
+IREF takes 20 µA from the host, which must sink it to VSS while EN is high and turn
+its sink off while EN is low. The mirror multiplies it by 25 into the tail. The
+testbenches use an NMOS mirror with real compliance, gated by the same enable, as the
+host's sink.
+
+Class-E driver
+~~~~~~~~~~~~~~
+
+OUTP and OUTN each drive the input of one sg13g2_inv_8, which runs from the driver's
+own supply. The testbenches load each inverter with 100 fF and supply it at the
+corner's VDD, so the supply power in the results counts the VDD pin alone.
+
+Enable and range
+~~~~~~~~~~~~~~~~
+
+EN and RANGE are static inputs. With EN low the tail, the bank bias and the buffer
+are off and OUTP and OUTN are held low. VDD then draws |idle_current| at tt with the
+host's sink off (|run|). The bank is held on while EN is low, whatever RANGE is, so its switch nodes
+rest at VSS.
+
+A rising EN starts the tail and the core. The tail reaches 90 % of its current
+within |tail_settle| of the edge, and the tank reaches 90 % of its final amplitude
+within |startup_time|, both at worst over the corners in the |run|.
+
+RANGE low selects range 0, which gives 1.000 GHz with the 38 nH coil. RANGE high
+switches the bank off and selects range 1, about 1.15 times the range-0 frequency.
+RANGE may be changed while the oscillator runs. Glitches on EN and RANGE are not
+filtered, so a short pulse on EN can pass a pulse to the class-E driver. A supply
+that ramps with EN left open passes no pulse to the driver (row power_up_no_pulse).
+
+.. include:: datasheet_results.rst

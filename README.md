@@ -101,7 +101,7 @@ spread the carrier from -4.1 % to +5.5 %.
 ## Use
 
     make          # the whole circuit at typical: frequency, amplitude, margin and power, both ranges and coils
-    make check    # the tests: pytest, then signoff run signoff/fantail.toml, whole
+    make check    # the tests: pytest, then signoff run on every configuration in signoff/, whole
 
 `make check` is the test command that CI runs (`.ci/run`): the pytest tests, `make
 layout`, then `signoff run` on every configuration in `signoff/`. `make layout`
@@ -116,12 +116,27 @@ at typical with the seed coil's unequal shunt capacitances, and `make crossings`
 runs each block's shortest bench at the crossings of the ranges
 (`bench/crossings.toml`).
 
+`make model` runs the model bench at typical and prints the model's longer records
+for each range and coil, the core's describing function and the phase-noise
+estimate from 10 kHz to 10 MHz (`doc/model.rst`). `make logic` runs the control's
+Icarus testbench into `build/logic`. `make flow` takes `rtl/fantail_ctrl.sv` through
+the stock OpenROAD flow into `build/flow` and rewrites `spice/fantail_ctrl.sp` from
+its final netlist (`python3 -m fantail.netlist`), which must then be committed. The
+flow bench of CI runs the same script and fails if the committed netlist is not the
+one that the flow makes, so the transistor-level benches always simulate the flow's
+netlist. `make datasheet RUN="NAME"` remakes the datasheet's results table and plots
+(`doc/datasheet_results.rst`, `doc/datasheet_*.png`) from the signoff run in
+`build/signoff/fantail`, named NAME in every caption. It reruns the start-up case at
+ss_cold for its waveform, which takes about 3 minutes.
+
 The project needs `signoff`, the sign-off command installed on the design
-machines, with ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`
-and the IHP SG13G2 kit under `$PDK_ROOT`. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. While rows of the
-specification are open, the verdict is SIGNOFF OPEN, and every open row and every
-part not built yet is listed with its reason in `signoff/pending`, which CI prints.
+machines, with ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`,
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and
+the IHP SG13G2 kit under `$PDK_ROOT`; the Python scripts use NumPy, and the
+datasheet's plots Matplotlib. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. While rows of the specification are open, the verdict is SIGNOFF OPEN,
+and every open row and every part not built yet is listed with its reason in
+`signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -138,14 +153,17 @@ part not built yet is listed with its reason in `signoff/pending`, which CI prin
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads of the routes between blocks |
+| `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads of the routes between blocks; `fantail_ctrl.sp` is generated from the flow's netlist |
 | `layout/` | one KLayout script a drawn cell (core, tail, bank), placing the kit's PCells one at a time |
+| `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
 | `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, and core, tail and bank for the drawn cells), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
-| `fantail/` | Python: the margin and loop-gain measurements, the finger merge of extracted netlists, the gm/ID tables and their reader |
+| `fantail/` | Python: the model and its bench, the margin and loop-gain measurements, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the datasheet generator, and the gm/ID tables and their reader |
 | `signoff/` | the locked limits, the project's configurations (the whole circuit and each drawn cell) and the pending list |
-| `tests/` | pytest tests, with `tests/faults/` for planted faults |
-| `doc/` | the design review table, the failure log, the crossings and the layout plots |
+| `tests/` | pytest tests, with `tests/cases/` for their inputs and `tests/faults/` for planted faults |
+| `doc/` | the datasheet, the model, the design review table, the failure log, the crossings and the plots |
 
 The gm/ID tables come from `python3 -m fantail.tables`, which writes them under
-`build/`. The layout plots in `doc/` are the only generated files committed, and
-`make layout` remakes them.
+`build/`. Three kinds of generated file are committed with their generators: the
+layout plots (`make layout`), the control's SPICE netlist (`make flow`), and the
+datasheet's results table and plots (`make datasheet`).
