@@ -241,3 +241,17 @@ power pulls the carrier down by about 1.3 % (Groszkowski). The model now reads t
 core's third and fifth harmonic currents from the same drive runs and balances
 their reactive power in the tank, which gave -0.46 to +0.63 % over the four
 corners in the same scratch runs.
+
+The flow's port buffers slow every transient
+--------------------------------------------
+The stock flow buffers every port of the control, so its final netlist holds eight
+cells where the hand netlist held four, and a kicked run of the ratio bench at tt
+with 38 nH took 81 s against 66 s with the hand netlist (run one after the other on
+an idle machine). The whole-circuit benches took about half as long again in the
+clean-clone CI run of 266e4e6 as in that of 0312ab1, which put CI at 29.6 minutes.
+The flow was then run with DONT_BUFFER_PORTS set. Its netlist then left ENO and
+BANK_OFF as plain wires to EN and RANGE, which would drive the tail, bank and
+buffer enables through the host's 1 kΩ pins, with a hold slack of exactly 0 ns.
+The port buffers were kept, and the model bench was shortened instead (14 drive
+amplitudes instead of 19, a 100 ns transient instead of 150 ns), which left its
+figures within 0.001 % in scratch runs at the four corners.

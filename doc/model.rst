@@ -47,7 +47,7 @@ The core is described by its fundamental admittance under a sine. In the drive r
 the core sits on its tail block, fed by the host's bias sink, and a floating source
 drives a sine of amplitude A between LP and LN at the design frequency of the case,
 1.000 GHz × sqrt(38 nH / L), times 1.15 in range 1. The common mode is left to
-settle as it does in the tank. For A from 20 mV to 1.8 V the run lasts 20 ns, and
+settle as it does in the tank. For 14 amplitudes A from 20 mV to 1.8 V, closest from 0.5 to 1.2 V, the run lasts 20 ns, and
 the last 8 periods give the fundamental current in phase with the voltage (the
 conductance G_core(A)) and in quadrature (the capacitance C_core(A)), less the
 fixture's own load, and the magnitudes of the third and fifth harmonic currents
@@ -125,7 +125,7 @@ these figures for each case.
    * - Figure
      - Meaning
    * - f_model_ghz, f_tran_ghz
-     - carrier of the model and of the transistor transient (40 periods after 100 ns)
+     - carrier of the model and of the transistor transient (40 periods after 55 ns)
    * - f_err_pct
      - (f_model - f_tran) / f_tran in percent, the row model_frequency
    * - amp_model_mv, amp_tran_mv

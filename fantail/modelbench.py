@@ -16,7 +16,7 @@ import numpy as np
 
 from fantail import model
 
-AMPLITUDES = [0.02] + [round(0.1 * k, 1) for k in range(1, 19)]
+AMPLITUDES = [0.02, 0.2, 0.4] + [round(0.1 * k, 1) for k in range(5, 13)] + [1.4, 1.6, 1.8]
 DRIVE_NS = 20
 FOURIER_PERIODS = 8
 HARMONICS = (3, 5)
@@ -281,16 +281,16 @@ def circuit_deck(environment, root, range_sel, coil_nh):
         ".control",
         "set num_threads=1",
         "save v(lp) v(ln)",
-        "tran 2p 150n 0 5p",
+        "tran 2p 100n 0 5p",
         "let vd = v(lp) - v(ln)",
         "let first = -1",
         "let last = -1",
         "let top = -1",
         "let bottom = 1",
-        "meas tran first when vd=0 rise=1 from=100n",
-        "meas tran last when vd=0 rise=41 from=100n",
-        "meas tran top max vd from=100n to=150n",
-        "meas tran bottom min vd from=100n to=150n",
+        "meas tran first when vd=0 rise=1 from=55n",
+        "meas tran last when vd=0 rise=41 from=55n",
+        "meas tran top max vd from=55n to=100n",
+        "meas tran bottom min vd from=55n to=100n",
         "if first < 0 | last < 0 | top < 0 | bottom > 0",
         "  echo \"model: no steady oscillation in the transient\"",
         "  quit 1",
