@@ -53,9 +53,23 @@ conductance G_core(A)) and in quadrature (the capacitance C_core(A)), less the
 fixture's own load, and the magnitudes of the third and fifth harmonic currents
 I_3(A) and I_5(A).
 
-The pairs' capacitance falls from about 280 fF at small signal to about 215 fF near
-0.4 V and rises to 400 fF and more at the amplitudes where the oscillator runs, so a
-small-signal capacitance alone misses the carrier by several percent.
+In the clean-clone CI run of 33884e2 at tt with 38 nH in range 0, the pairs'
+capacitance fell from 280 fF at 20 mV to 225 fF at 0.4 V and rose to 312 fF at the
+model's 0.79 V, so a small-signal capacitance alone misses the carrier by several
+percent.
+
+Results
+-------
+
+In the same run the model came within -0.46 to +0.63 % of the transistor transients
+over the four corners, both ranges and both coils, against the row's ±2 %. The model's
+fundamental amplitude lies from 7.6 % below to 0.5 % above the transient's, and is
+lowest in range 1, where the tank carries the largest harmonics. The drive runs
+hold LP and LN to a pure sine, which the transient's tank voltage is not, and that is
+the likely cause, but it was not run down. The drive runs' conductance still moves
+by about 1 % after their 20 ns (a 60 ns scratch run at tt), which accounts for less
+than 1 % of the amplitude. The phase-noise estimate at 1 MHz runs from -110.7
+to -107.3 dBc/Hz, above the stretch goal of -110 dBc/Hz in 14 of 16 cases.
 
 Steady state
 ------------

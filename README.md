@@ -29,55 +29,67 @@ complementary CMOS outputs for the class-E driver's inverters.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 0312ab1 on 2026-12-23 (`.ci/run`,
-which calls `make check`; SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for
-each drawn cell, 1035 s on 8 cores, of which the whole circuit's specification rows
-took 924 s and its planted fault 83 s). The run of e80002f before it gave the same
-figures. The core, the tail and the bank are
-drawn (`layout/`) and every bench of the whole circuit simulates their extracted
-netlists, with the parallel fingers of each transistor merged into one multiplied
-device. The buffer and the control stay schematics by the plan, with estimated wire
-loads for the routes between the blocks, so signoff labels each row "met on the
-schematic". The column "from" says which.
+Figures from the clean-clone CI run of commit 33884e2 on 2026-12-23 (`.ci/run`,
+which calls `make check`). It gave SIGNOFF PASS for the whole circuit and for each
+drawn cell, and took 29.5 minutes on 8 cores, of which the whole circuit's
+specification rows took 1490 s and its two planted faults 234 s. The core, the tail
+and the bank are drawn (`layout/`) and every bench of the whole circuit simulates
+their extracted netlists, with the parallel fingers of each transistor merged into
+one multiplied device. The buffer and the pin keepers stay schematics by the plan,
+and the control is the stock OpenROAD flow's netlist of its RTL, so signoff labels
+each row "met on the schematic". The column "from" says which. The datasheet
+(`doc/datasheet.rst`) holds the same run's full table and plots.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.83 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted core, tail, bank | met |
-| startup_time | at most 500 ns | 38.6 ns | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
+| startup_margin | at least 1.5 | 2.89 | ss_hot, 31 nH, range 0, mismatch sample 45 of 100 | extracted core, tail, bank | met |
+| startup_time | at most 500 ns | 38.7 ns | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
 | amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
 | range_ratio | 1.10 to 1.20 | 1.181 (least 1.122) | ss_hot, 31 nH | extracted core, tail, bank | met |
-| supply_pushing | at most 3 % | 2.39 % | ss_cold, 38 nH, range 1 | extracted core, tail, bank | met |
+| supply_pushing | at most 3 % | 2.40 % | ss_cold, 38 nH, range 1 | extracted core, tail, bank | met |
 | supply_power | at most 1.2 mW | 0.959 mW | tt, 31 nH, range 1 | extracted core, tail, bank | met |
-| model_frequency | within ±2 % | none | | model | pending: the model is not built |
-| phase_noise (stretch) | at most -110 dBc/Hz | none | | model | not built; gates nothing |
+| model_frequency | within ±2 % | +0.63 % (least -0.46 %) | ss_hot, 38 nH, range 1 | model, against extracted core, tail, bank | met |
+| phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
 | carrier_frequency | within ±3 % | +1.54 % (38 nH: -0.21 %) | tt, 31 nH | extracted core, tail, bank | met |
-| output_duty | 45 to 55 % | 52.4 % | ss_hot, 31 nH, range 1 | extracted core, tail, bank | met |
-| logic_bench | 0 failures | none | | | pending: RTL and bench not written |
-| logic_routing | 0 violations | none | | | pending: flow not run |
-| logic_setup_slack | at least 0 ns | none | | | pending: flow not run |
-| logic_hold_slack | at least 0 ns | none | | | pending: flow not run |
+| output_duty | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | extracted core, tail, bank | met |
+| logic_bench | 0 failures | 0 | tt | RTL | met |
+| logic_routing | 0 violations | 0 | tt | routed netlist | met |
+| logic_setup_slack | at least 0 ns | 5.346 ns | slow library, BANK_ON | routed netlist | met |
+| logic_hold_slack | at least 0 ns | 0.138 ns | fast library, BANK_OFF | routed netlist | met |
+
+The phase-noise estimate misses the stretch goal by up to 2.7 dB. It takes the noise
+factor from the core's operating point (6.2 to 9.1 dB against the plan's 5 dB) and
+the devices' flicker corner near 4 MHz as the 1/f³ corner, so it is a rough and
+pessimistic figure (`doc/model.rst`). The planted faults were all caught in the same
+run. ctrl_bank_hold gave 67 failures in logic_bench, bank_mim_width gave a range
+ratio of 1.057 to 1.087 at every corner, and tail_mirror_units, in the tail's own
+configuration, gave a tail current of 274 to 324 µA. In a scratch run of the model
+bench at tt, 38 nH, range 0 on a copy with tail_mirror_units planted, the model's
+amplitude fell from 790 to 589 mV, its carrier rose from 0.997 to 1.048 GHz and its
+phase noise at 1 MHz rose from -109.7 to -109.0 dBc/Hz, with the model still within
+0.1 % of the transistors.
 
 The project adds rows of its own in `signoff/fantail.toml`, all on the same
 circuit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| idle_current | at most 1 µA at tt | 0.012 µA | tt | met |
+| idle_current | at most 1 µA at tt | 0.013 µA | tt | met |
 | power_up_current | at most 1 µA at tt | 0.013 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
 | switch_voltage | at most 1.5 V | 1.361 V | ff_cold, 38 nH, range 0 | met |
 | switch_voltage_push | at most 1.5 V | 1.376 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 105.2 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -2.5 % | ff_cold, 38 nH, range 0 | met |
+| output_high (peak) | at least 90 % of VDD | 105.1 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -2.5 % | ff_cold, 31 nH, range 0 | met |
 | output_duty_n | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | met |
-| tail_settle | at most 100 ns from EN | 33.8 ns | ss_cold | met |
-| buffer_bias_settle | at most 100 ns from EN | 38.1 ns | ss_cold, 31 nH | met |
+| tail_settle | at most 100 ns from EN | 33.9 ns | ss_cold | met |
+| buffer_bias_settle | at most 100 ns from EN | 38.2 ns | ss_cold, 38 nH | met |
 | buffer_bias_margin | at least 60 degrees | 98.9 | ss_cold | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.09 to 53.73 % | ss_cold and ss_hot, 31 nH | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.32 to 53.38 % | ff_cold and ss_hot, 31 nH | met |
 | asymmetric_startup_time | at most 500 ns | 38.5 ns | ss_cold, 31 nH, seed coil's shunts | met |
 | asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
 | asymmetric_carrier | within ±3 % | +1.55 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.68 to 51.26 % | ss_cold, 38 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.94 to 51.26 % | ss_cold, 38 nH, seed coil's shunts | met |
 
 Each drawn cell has its own configuration with DRC, LVS and one row on the cell
 alone.
@@ -93,7 +105,7 @@ seed, because the symmetric deck otherwise starts from round-off before the tail
 reaches 90 % (Design failures, "Round-off starts the tank before the seed"). Its
 pre-seed check reads the 10 ns before the seed, and the kick of the enable edge is
 printed apart as edge_kick_mv. With the seed coil's unequal shunt capacitances the
-same CI run gave 0.35 mV at the edge and 0.0065 mV before the seed at tt. The
+same CI run gave 0.29 mV at the edge and 0.0065 mV before the seed at tt. The
 crossings of the ranges beyond the locked corners are recorded in
 `doc/crossings.rst`, where `make crossings` on the extracted core, tail and bank
 spread the carrier from -4.1 % to +5.5 %.
