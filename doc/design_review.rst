@@ -79,7 +79,9 @@ says so and the item is listed in ``signoff/pending``.
      - Minor
      - Every measure starts at an impossible value and the deck exits with an error
        if one keeps it.
-     - Every bench deck; garbled-input tests of ``fantail.margin``.
+     - Every bench deck; garbled-input tests of ``fantail.margin``. The model bench
+       fails on a missing, repeated or non-finite figure in a deck's log, and
+       ``tests/test_model.py`` feeds it missing, garbled and short block runs.
    * - R10
      - The control logic has no clock, so its slack rows read nothing.
      - Minor

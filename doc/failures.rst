@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while building the design, with its cause and the fix adopted.
-Every figure here comes from a schematic simulation, and each names the run that
-gave it. Runs named as a block's own bench were scratch runs of that block alone,
+Each figure names the run that gave it. The figures before the layout come from
+schematic simulations, and the later ones from the whole circuit with the extracted
+core, tail and bank, as each note says. Runs named as a block's own bench were scratch runs of that block alone,
 which are not kept in the repository.
 
 Core stack does not fit at ss_cold
@@ -232,7 +233,7 @@ The first model balanced only the fundamental: the core's describing function
 against the tank's admittance. Against the model bench's own kicked transients it
 read 0.1 to 0.7 % high in range 0 and 1.2 to 2.1 % high in range 1, and missed the
 2 % row at ff_cold, 38 nH, range 1 (scratch runs of the model bench at ss_cold and
-ff_cold). The bank was ruled out with a drive of the bank alone in range 1 at
+ff_cold, on the extracted core, tail and bank). The bank was ruled out with a drive of the bank alone in range 1 at
 ss_cold, whose capacitance stayed at 34.6 fF from 20 mV to 1.2 V. A Fourier
 analysis of the transistor transient at ss_cold, 38 nH, range 1 gave a third
 harmonic of 10 % of the fundamental across the tank. Range 1 has the least
@@ -246,8 +247,8 @@ The flow's port buffers slow every transient
 --------------------------------------------
 The stock flow buffers every port of the control, so its final netlist holds eight
 cells where the hand netlist held four, and a kicked run of the ratio bench at tt
-with 38 nH took 81 s against 66 s with the hand netlist (run one after the other on
-an idle machine). The whole-circuit benches took about half as long again in the
+with 38 nH, on the extracted core, tail and bank, took 81 s against 66 s with the
+hand netlist (run side by side on an otherwise idle machine). The whole-circuit benches took about half as long again in the
 clean-clone CI run of 266e4e6 as in that of 0312ab1, which put CI at 29.6 minutes.
 The flow was then run with DONT_BUFFER_PORTS set. Its netlist then left ENO and
 BANK_OFF as plain wires to EN and RANGE, which would drive the tail, bank and

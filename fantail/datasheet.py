@@ -19,6 +19,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from fantail.spice import spice_number  # noqa: E402
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PHASE_NOISE_HEADER = ["offset_hz", "pn_dbc_hz"]
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
@@ -26,7 +28,6 @@ UNITS = {"uA": "µA", "deg": "degrees"}
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed netlist"}
 BLOCKS = {"fantail_buf": "buffer", "fantail_ctrl": "control", "fantail_keep": "pin keepers"}
 SUPPLIES = ((1.08, "f_108_ghz"), (1.20, "f_120_ghz"), (1.32, "f_132_ghz"))
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 PHASE_NOISE_GOAL = (1e6, -110.0)
 WIDTH_IN, DPI = 7.0, 100
 
@@ -149,6 +150,16 @@ def parse_where(text, corners):
     return Case(tokens[0], tuple(conditions), sample)
 
 
+def finite_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{what} is not a number: '{text}'") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{what} is not finite")
+    return value
+
+
 def read_values(path, corners):
     try:
         handle = open(path, newline="")
@@ -164,12 +175,7 @@ def read_values(path, corners):
             if len(fields) != len(VALUES_HEADER):
                 raise DatasheetError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, found {len(fields)}")
             row, where, text, unit, _ = fields
-            try:
-                value = float(text)
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: not a number: '{text}'") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number}: the value is not finite")
+            value = finite_number(text, f"{path}:{number}: the value")
             try:
                 case = parse_where(where, corners)
             except DatasheetError as error:
@@ -192,12 +198,7 @@ def read_figures(path):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: figure {name} is not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: figure {name} is not finite")
+        value = finite_number(text, f"{path}:{number}: figure {name}")
         if name in figures and figures[name] != value:
             raise DatasheetError(f"{path}:{number}: figure {name} is printed twice with different values")
         figures[name] = value
@@ -551,13 +552,6 @@ def envelope(time, signal, window):
     return np.array(centres), np.array(peaks)
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text, re.IGNORECASE)
-    if not match:
-        raise DatasheetError(f"cannot read the SPICE number '{text}'")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
-
-
 def rerun_startup(run_dir, case, work_dir, timeout):
     source = run_dir / "spec" / "tran" / case
     init = run_dir / "spice" / ".spiceinit"
@@ -596,7 +590,11 @@ def rerun_startup(run_dir, case, work_dir, timeout):
         if abs(rerun[name] - original[name]) > RERUN_TOLERANCE * abs(original[name]):
             raise DatasheetError(f"the start-up rerun gave {name} = {rerun[name]:g}, the run {original[name]:g}")
     time, difference = read_columns(target / "startup.txt", ["time", "vd"])
-    return time, difference, spice_number(enable.group(1)), rerun
+    try:
+        t_enable = spice_number(enable.group(1))
+    except ValueError as error:
+        raise DatasheetError(f"{source / 'run.sp'}: {error}") from None
+    return time, difference, t_enable, rerun
 
 
 def startup_plot(time, difference, t_enable, figures, title, run_name):

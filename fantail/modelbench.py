@@ -15,6 +15,8 @@ import sys
 import numpy as np
 
 from fantail import model
+from fantail.spice import spice_number
+from fantail.wrdata import read_two_complex
 
 AMPLITUDES = [0.02, 0.2, 0.4] + [round(0.1 * k, 1) for k in range(5, 13)] + [1.4, 1.6, 1.8]
 DRIVE_NS = 20
@@ -22,18 +24,10 @@ FOURIER_PERIODS = 8
 HARMONICS = (3, 5)
 SWEEP_GHZ = (0.6, 1.8)
 OFFSETS = np.logspace(4, 7, 31)
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class BenchError(Exception):
     pass
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
 # netlist values the model shares with the benches
@@ -362,10 +356,10 @@ def read_columns(path, columns):
 
 def read_pair(path):
     """Frequency and two complex vectors, as wrdata writes them."""
-    data = read_columns(path, 6)
-    if not np.allclose(data[:, 0], data[:, 3], rtol=1e-9):
-        raise BenchError(f"{path}: the two vectors do not share their frequencies")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+    try:
+        return read_two_complex(path)
+    except (ValueError, OSError) as error:
+        raise BenchError(str(error)) from None
 
 
 def read_drive(path):

@@ -237,13 +237,6 @@ def test_envelope_of_a_known_step():
     assert peaks[centres > 51e-9] == pytest.approx(0.6, rel=1e-3)
 
 
-def test_spice_numbers():
-    assert datasheet.spice_number("20n") == pytest.approx(20e-9)
-    assert datasheet.spice_number("0.13p") == pytest.approx(0.13e-12)
-    with pytest.raises(DatasheetError):
-        datasheet.spice_number("20ns")
-
-
 def model_run(tmp_path, with_estimate=True, with_figure=True):
     run = tmp_path / "run"
     case = run / "spec" / "model" / "tt_coil_nh_38_range_sel_0"

@@ -180,11 +180,3 @@ def test_a_short_noise_run_fails(tmp_path):
     with pytest.raises(modelbench.BenchError):
         modelbench.fit(str(tmp_path), ROOT, 0, 38, 27)
 
-
-def test_spice_numbers():
-    assert modelbench.spice_number("0.13p") == pytest.approx(0.13e-12)
-    assert modelbench.spice_number("8f") == pytest.approx(8e-15)
-    assert modelbench.spice_number("45") == 45
-    assert modelbench.spice_number("1meg") == 1e6
-    with pytest.raises(modelbench.BenchError):
-        modelbench.spice_number("abc")
