@@ -38,7 +38,13 @@ their extracted netlists, with the parallel fingers of each transistor merged in
 one multiplied device. The buffer and the pin keepers stay schematics by the plan,
 and the control is the stock OpenROAD flow's netlist of its RTL, so signoff labels
 each row "met on the schematic". The column "from" says which. The datasheet
-(`doc/datasheet.rst`) holds the same run's full table and plots.
+(`doc/datasheet.rst`) holds the same run's full table and plots. A second clean-clone
+CI run, of 9294ac1, which shares two file readers between the model bench and the
+datasheet, gave the same figure in every row. It took 31.6 minutes, over the
+specification's aim of 30 minutes, with 1626 s for the specification rows. The time
+moves by a minute or two between runs of the same work, and the added cost comes
+from the model bench and from the flow's port buffers (Design failures, "The flow's
+port buffers slow every transient").
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
