@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 all: main
 
 # the whole circuit at typical, both ranges and both coils
-main:
+main: layout
 	$(SIM) tran --corner tt
 	$(SIM) margin --corner tt --samples 0
 
@@ -20,14 +20,14 @@ tables:
 	$(PYTHON) -m fantail.tables --out build/tables
 	$(PYTHON) -m fantail.stack
 
-startup:
+startup: layout
 	for corner in tt ss_cold ss_hot ff_cold; do $(SIM) tran --corner $$corner || exit 1; done
 
-mc:
+mc: layout
 	for corner in ss_cold ss_hot; do $(SIM) margin --corner $$corner || exit 1; done
 
 # the seed coil's unequal shunt capacitances at typical, both ranges
-asymmetric:
+asymmetric: layout
 	$(SIM) tran --corner tt --at shunt_a=0.163e-12 --at shunt_b=0.10e-12
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the figures go to
@@ -64,7 +64,7 @@ layout:
 # (describing function, phase noise from 10 kHz to 10 MHz) for each case
 model: layout
 	$(SIM) model --corner tt --out build/model
-	for run in build/model/spec/model/*/; do $(PYTHON) -m fantail.model $$run || exit 1; done
+	for run in build/model/spec/model/*/; do $(PYTHON) -m fantail.modelbench --report $$run || exit 1; done
 
 # the datasheet's results table and plots from a signoff run of the whole circuit, which is
 # named in them, for example make datasheet RUN="clean-clone CI run of 0312ab1"

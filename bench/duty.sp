@@ -9,9 +9,11 @@ ven en_drive 0 {vdd}
 ren en_drive en 1k
 vrange range_drive 0 {range_sel*vdd}
 rrange range_drive range 1k
+vkey key_drive 0 0
+rkey key_drive key 1k
 xsink iref en_drive 0 iref_sink
 
-xdut vdd 0 iref en range lp ln outp outn fantail
+xdut vdd 0 iref en range key lp ln outp outn fantail
 xcoil lp ln 0 coil_pi coil_nh={coil_nh}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}
@@ -23,7 +25,7 @@ ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn)
-tran 2p 70n 0 5p
+tran 2p 66n 0 5p
 let mid = mean(v(vdd))/2
 
 * 25 periods from 40 ns on, once the kick has grown to full swing

@@ -9,9 +9,11 @@ ven en_drive 0 {vdd}
 ren en_drive en 1k
 vrange range_drive 0 {range_sel*vdd}
 rrange range_drive range 1k
+vkey key_drive 0 0
+rkey key_drive key 1k
 xsink iref en_drive 0 iref_sink
 
-xdut vdd 0 iref en range lp ln outp outn fantail
+xdut vdd 0 iref en range key lp ln outp outn fantail
 xcoil lp ln 0 coil_pi coil_nh={coil_nh}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}

@@ -9,7 +9,7 @@ vsupply vdd 0 pwl(0 0 2u {vdd})
 vhost_en host_en 0 0
 xsink iref host_en 0 iref_sink
 
-xdut vdd 0 iref en range lp ln outp outn fantail
+xdut vdd 0 iref en range key lp ln outp outn fantail
 xcoil lp ln 0 coil_pi coil_nh={coil_nh}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}

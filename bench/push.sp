@@ -11,9 +11,11 @@ ven en_drive 0 {vsup}
 ren en_drive en 1k
 vrange range_drive 0 {range_sel*vsup}
 rrange range_drive range 1k
+vkey key_drive 0 0
+rkey key_drive key 1k
 xsink iref en_drive 0 iref_sink
 
-xdut vdd 0 iref en range lp ln outp outn fantail
+xdut vdd 0 iref en range key lp ln outp outn fantail
 xcoil lp ln 0 coil_pi coil_nh={coil_nh}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}
@@ -31,12 +33,13 @@ let switch_vmax_v = 0
 foreach supply 1.08 1.20 1.32
   alterparam vsup = $supply
   reset
-  tran 2p 150n 0 5p
+  tran 2p 100n 0 5p
   let vd = v(lp) - v(ln)
+  * 40 periods from 55 ns on, once the kick has settled
   let first = -1
   let last = -1
-  meas tran first when vd=0 rise=1 from=100n
-  meas tran last when vd=0 rise=41 from=100n
+  meas tran first when vd=0 rise=1 from=55n
+  meas tran last when vd=0 rise=41 from=55n
   if first < 0 | last < 0
     echo "push: no oscillation at $supply V"
     quit 1

@@ -14,9 +14,11 @@ ven en_drive 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
 ren en_drive en 1k
 vrange range_drive 0 {range_sel*vdd}
 rrange range_drive range 1k
+vkey key_drive 0 0
+rkey key_drive key 1k
 xsink iref en_drive 0 iref_sink
 
-xdut vdd 0 iref en range lp ln outp outn fantail
+xdut vdd 0 iref en range key lp ln outp outn fantail
 xcoil lp ln 0 coil_pi coil_nh={coil_nh} shunt_a={shunt_a} shunt_b={shunt_b}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}
@@ -35,10 +37,10 @@ set num_threads=1
 save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.bank_on) @r.xdut.rwire_tail[i] v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
 
 * quiet run
-tran 0.2n 420n
+tran 0.2n 200n
 let tail = abs(@r.xdut.rwire_tail[i])
 let tail_final = -1
-meas tran tail_final avg tail from=380n to=420n
+meas tran tail_final avg tail from=160n to=200n
 if tail_final < 0
   echo "tran: the tail current was not measured"
   quit 1
@@ -61,8 +63,8 @@ let bias_p = abs(v(xdut.xbuf.first_p) - v(xdut.xbuf.in_p))
 let bias_n = abs(v(xdut.xbuf.first_n) - v(xdut.xbuf.in_n))
 let bias_end_p = -1
 let bias_end_n = -1
-meas tran bias_end_p max bias_p from=400n to=420n
-meas tran bias_end_n max bias_n from=400n to=420n
+meas tran bias_end_p max bias_p from=180n to=200n
+meas tran bias_end_n max bias_n from=180n to=200n
 if bias_end_p < 0 | bias_end_n < 0 | bias_end_p > 0.005 | bias_end_n > 0.005
   echo "tran: the buffer bias is not settled at the end of the quiet run"
   quit 1
@@ -82,7 +84,7 @@ alterparam q_seed = 0.644f
 reset
 
 * measured run
-tran 2p 920n 0 20p
+tran 2p 300n 0 20p
 let vd = v(lp) - v(ln)
 let vdabs = abs(vd)
 * the seed must dominate at release. The enable edge itself kicks the tank where the coil's
@@ -106,10 +108,10 @@ let hi_a = -1
 let lo_a = 1
 let hi_b = -1
 let lo_b = 1
-meas tran hi_a max vd from=820n to=870n
-meas tran lo_a min vd from=820n to=870n
-meas tran hi_b max vd from=870n to=920n
-meas tran lo_b min vd from=870n to=920n
+meas tran hi_a max vd from=200n to=250n
+meas tran lo_a min vd from=200n to=250n
+meas tran hi_b max vd from=250n to=300n
+meas tran lo_b min vd from=250n to=300n
 let amp_a = (hi_a - lo_a)/2
 let amp_b = (hi_b - lo_b)/2
 let amp = (amp_a + amp_b)/2
@@ -146,12 +148,12 @@ let rise_n1 = -1
 let fall_n1 = -1
 let fall_n81 = -1
 let rise_n81 = -1
-meas tran rise_p1 when v(outp)=$&mid rise=1 from=820n
-meas tran rise_p81 when v(outp)=$&mid rise=81 from=820n
+meas tran rise_p1 when v(outp)=$&mid rise=1 from=200n
+meas tran rise_p81 when v(outp)=$&mid rise=81 from=200n
 meas tran fall_p1 when v(outp)=$&mid fall=1 from=$&rise_p1
 meas tran fall_p81 when v(outp)=$&mid fall=1 from=$&rise_p81
-meas tran rise_n1 when v(outn)=$&mid rise=1 from=820n
-meas tran rise_n81 when v(outn)=$&mid rise=81 from=820n
+meas tran rise_n1 when v(outn)=$&mid rise=1 from=200n
+meas tran rise_n81 when v(outn)=$&mid rise=81 from=200n
 meas tran fall_n1 when v(outn)=$&mid fall=1 from=$&rise_n1
 meas tran fall_n81 when v(outn)=$&mid fall=1 from=$&rise_n81
 if rise_p1 < 0 | rise_p81 < 0 | fall_p1 < 0 | fall_p81 < 0
@@ -180,10 +182,10 @@ let outp_hi = -10
 let outp_lo = 10
 let outn_hi = -10
 let outn_lo = 10
-meas tran outp_hi max v(outp) from=820n to=920n
-meas tran outp_lo min v(outp) from=820n to=920n
-meas tran outn_hi max v(outn) from=820n to=920n
-meas tran outn_lo min v(outn) from=820n to=920n
+meas tran outp_hi max v(outp) from=200n to=300n
+meas tran outp_lo min v(outp) from=200n to=300n
+meas tran outn_hi max v(outn) from=200n to=300n
+meas tran outn_lo min v(outn) from=200n to=300n
 if outp_hi < -5 | outp_lo > 5 | outn_hi < -5 | outn_lo > 5
   echo "tran: output levels not measured"
   quit 1
@@ -195,7 +197,7 @@ echo "out_low_pct = $&out_low_pct"
 
 * supply power, last 100 ns
 let supply_current = 1
-meas tran supply_current avg i(vsupply) from=820n to=920n
+meas tran supply_current avg i(vsupply) from=200n to=300n
 if supply_current > 0
   echo "tran: supply current not measured"
   quit 1

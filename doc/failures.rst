@@ -256,3 +256,61 @@ buffer enables through the host's 1 kΩ pins, with a hold slack of exactly 0 ns.
 The port buffers were kept, and the model bench was shortened instead (14 drive
 amplitudes instead of 19, a 100 ns transient instead of 150 ns), which left its
 figures within 0.001 % in scratch runs at the four corners.
+
+Bank switch nodes below ground at a keyed opening
+-------------------------------------------------
+The bank holds SP and SN at VSS while it is on. When the switch opens at carrier
+phase θ0 the MIMs keep their charge, so a switch node follows its tank node from
+VSS and reaches -kA(1 + |cos θ0|). A short keyed deck with the signed-off bank gave
+-0.41 to -0.55 V at one opening each at tt, ss_cold, ss_hot and ff_cold with 38 nH,
+which forward-biases the switch's drain junctions. The feeds bring the nodes up to
+mid-supply only with a time constant near 30 ns. The bank now lifts the common mode
+of SP and SN through two NMOS followers from VDD while the switch still shorts
+them, and the switch gate falls only after a delay. The followers stop by
+themselves near VDD - Vth, so the swing appears on nodes near mid-supply (scratch
+runs of a short keyed deck on schematics, not kept).
+
+Slow precharge and a long lossy window
+--------------------------------------
+The first followers (2 µm) and a delay of about 12 ns at ss_cold, 38 nH, kept the
+switch half on for most of that time. The tank lost amplitude through it, the
+carrier overshot to 1.31 GHz against 1.20 GHz settled, and the settling took 14 ns
+of the 15 ns allowed. The followers were widened to 8 µm, which lifts the nodes in
+about 0.5 ns, and the delay was cut to about 1.2 ns at ss_cold (scratch runs of a
+short keyed deck on schematics at tt, ss_cold, ss_hot and ff_cold, not kept).
+
+Switch nodes past 1.5 V at ff_cold
+----------------------------------
+With the fast followers and a gate that fell in about 50 ps, an opening near a
+carrier peak at ff_cold froze the tank's differential charge on SP and SN. One node
+then sat near 1.0 V and swung to 1.52 V once the range-1 amplitude built up, and the
+other, in a variant with the followers of the next note, to -0.18 V. The gate's pull-down is now a long NMOS (0.3 by 1 µm), so the
+gate ramps down over about 1 ns and the switch lets go over several carrier
+periods. The nodes then stayed between -0.08 and 1.23 V at ff_cold, 38 nH, at every
+opening phase tried (scratch runs of a short keyed deck on schematics, not kept).
+
+Runt pulses at closings
+-----------------------
+The followers' drains first sat on an inverter of BANK_ON. At a closing that node
+went to VSS before the gate rose, so the followers pulled SP and SN down with the
+switch in about 0.5 ns. The step coupled through the MIMs into the common mode of
+LP and LN, which the buffer's single-ended chains read as signal, and OUTP gave a
+290 ps pulse at ss_cold, 31 nH (39.4 % of the shorter period, against 40 %). With
+a weak pull-down on that node instead, the rising gate lifted it to 1.65 V at
+ff_cold. The followers' drains now sit on VDD and their gates on a NOR of BANK_ON
+and the delay node, which is high only during the opening window, and the
+pull-downs were narrowed from 0.5 to 0.3 µm, so a closing lowers the common mode
+over a few ns. The shortest pulse at a closing was then 349 ps in the same case
+(scratch runs of a short keyed deck on schematics, not kept).
+
+Keying bench missed octants
+---------------------------
+The keying deck aims each KEY edge at the centre of a carrier octant, measured at
+BANK_ON. Its first version left an octant empty in five of eight cases. The first
+edge's lag from the source to BANK_ON is a guess, so that edge lands anywhere, and
+the deck counted it in the octant of its own estimate, which took the period from
+before the edge. An edge near a zero crossing was also counted in the wrong octant,
+because meas misses a crossing in the first step after its from time. Each edge now
+aims at the first octant of its direction not yet hit, and the deck reads the phase
+between the rising zero crossings around BANK_ON exactly as the bench's Python
+measurement does, starting each search a quarter period clear of a crossing.

@@ -32,6 +32,7 @@ PHASE_NOISE_GOAL = (1e6, -110.0)
 WIDTH_IN, DPI = 7.0, 100
 
 STARTUP_CASE = "ss_cold coil_nh=31 range_sel=0"
+KEYING_CASE = "ss_cold coil_nh=38 range_sel=0"
 STARTUP_ANCHOR = "let vd = v(lp) - v(ln)\n"
 STARTUP_SAVE = "set wr_singlescale\nset wr_vecnames\nwrdata startup.txt vd\n"
 RERUN_TOLERANCE = 0.01
@@ -627,6 +628,32 @@ def startup_plot(time, difference, t_enable, figures, title, run_name):
     return figure
 
 
+def keying_plot(run_dir, case, title, run_name):
+    folder = run_dir / "spec" / "keying" / case.folder
+    time, frequency = read_columns(folder / "keying_periods.txt", ["time_ns", "frequency_ghz"])
+    offset, _, _, drain, source, gate = read_columns(
+        folder / "keying_opening.txt", ["time_ns", "lp_v", "ln_v", "sp_v", "sn_v", "gate_v"])
+
+    figure, (carrier, nodes) = new_figure(5.4, 2, 1)
+    carrier.plot(time, frequency, ".-", markersize=2, linewidth=0.6, color="C0")
+    carrier.set_xlabel("time (ns)")
+    carrier.set_ylabel("OUTP frequency (GHz)")
+    carrier.set_title(f"Carrier period by period over the keyed pattern, {title} ({run_name})", fontsize=9)
+    nodes.plot(offset, drain, color="C0", linewidth=0.8, label="SP")
+    nodes.plot(offset, source, color="C1", linewidth=0.8, label="SN")
+    nodes.plot(offset, gate, color="C2", linewidth=0.8, label="switch gate")
+    nodes.axhline(-0.3, color="C3", linestyle="--", linewidth=0.8)
+    nodes.text(offset[-1], -0.3, "limit -0.3 V", color="C3", ha="right", va="bottom", fontsize=7)
+    nodes.set_xlabel("time from BANK_ON falling (ns)")
+    nodes.set_ylabel("voltage (V)")
+    nodes.set_title("Bank switch nodes at the opening that takes them lowest", fontsize=9)
+    nodes.legend(fontsize=7, loc="upper right")
+    for axis in (carrier, nodes):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    return figure
+
+
 # command
 
 def arguments(argv):
@@ -638,6 +665,7 @@ def arguments(argv):
     parser.add_argument("--doc-dir", default="doc", type=Path)
     parser.add_argument("--work-dir", default="build/datasheet", type=Path, help="where the start-up case is rerun")
     parser.add_argument("--startup-case", default=STARTUP_CASE, help="tran case to rerun, as values.csv names it")
+    parser.add_argument("--keying-case", default=KEYING_CASE, help="keying case to plot, as values.csv names it")
     parser.add_argument("--timeout", default=1800, type=float, help="seconds allowed for the start-up rerun")
     return parser.parse_args(argv)
 
@@ -667,6 +695,10 @@ def build(options):
     if with_model:
         figures["datasheet_phase_noise.png"] = phase_noise_plot(
             config, model_cases(config, entries, options.run_dir), run_name)
+    with_keying = (options.run_dir / "spec" / "keying").is_dir()
+    if with_keying:
+        keying_case = parse_where(options.keying_case, config.corners)
+        figures["datasheet_keying.png"] = keying_plot(options.run_dir, keying_case, describe(keying_case), run_name)
     startup_case = parse_where(options.startup_case, config.corners)
     waveform = rerun_startup(options.run_dir, startup_case.folder, options.work_dir, options.timeout)
     figures["datasheet_startup.png"] = startup_plot(*waveform, describe(startup_case), run_name)
@@ -692,6 +724,13 @@ def build(options):
         plots.append((None, f"The {run_name} has no results of the model bench, so the model's "
                             "phase-noise estimate is not plotted."))
         print(f"datasheet: {options.run_dir} has no spec/model, so no phase-noise plot is made", file=sys.stderr)
+    if with_keying:
+        plots.append(("datasheet_keying.png",
+                      f"OUTP frequency period by period over the 20 Mbit/s pattern, and the bank switch nodes "
+                      f"at the opening that takes them lowest, at {describe(keying_case)} "
+                      f"(keying bench, {source}, {run_name})."))
+    else:
+        print(f"datasheet: {options.run_dir} has no spec/keying, so no keying plot is made", file=sys.stderr)
     plots.append(("fantail_core.png", "The drawn core, rendered by layout/fantail_core.py."))
     text = results_text(config, entries, run_name, options.run_dir, extracted, schematic, plots)
 

@@ -13,7 +13,6 @@ factor from the core's differential noise current at its operating point.
 """
 
 import math
-import sys
 
 import numpy as np
 
@@ -242,14 +241,3 @@ class Oscillator:
         factor = noise_factor(core_noise, self.tank_conductance, temperature)
         return leeson(offset, self.frequency, self.q, factor, self.signal_power, temperature, corner)
 
-
-def main(argv):
-    from fantail.modelbench import report
-    if len(argv) != 2:
-        print("usage: python3 -m fantail.model RUN_FOLDER", file=sys.stderr)
-        return 2
-    return report(argv[1])
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

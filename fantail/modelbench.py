@@ -264,8 +264,10 @@ def circuit_deck(environment, root, range_sel, coil_nh):
         "ren en_drive en 1k",
         f"vrange range_drive 0 {{{range_sel}*vdd}}",
         "rrange range_drive range 1k",
+        "vkey key_drive 0 0",
+        "rkey key_drive key 1k",
         "xsink iref en_drive 0 iref_sink",
-        "xdut vdd 0 iref en range lp ln outp outn fantail",
+        "xdut vdd 0 iref en range key lp ln outp outn fantail",
         f"xcoil lp ln 0 coil_pi coil_nh={coil_nh}",
         "xload_p outp 0 class_e_load vsup={vdd}",
         "xload_n outn 0 class_e_load vsup={vdd}",
@@ -530,7 +532,12 @@ def report(folder):
     return 0
 
 
-def main():
+def main(argv):
+    if len(argv) == 3 and argv[1] == "--report":
+        return report(argv[2])
+    if len(argv) != 1:
+        print("usage: python3 -m fantail.modelbench [--report RUN_FOLDER]", file=sys.stderr)
+        return 2
     try:
         return bench()
     except (BenchError, ValueError, OSError) as error:
@@ -539,4 +546,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

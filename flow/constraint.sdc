@@ -1,8 +1,8 @@
 current_design fantail_ctrl
 
 # virtual clock
-# EN and RANGE are static host pins and nothing here is clocked. The virtual clock only gives
-# every input-to-output path a budget, so that slack is reported at both libraries.
+# EN, RANGE and KEY come from the host and nothing here is clocked. The virtual clock only
+# gives every input-to-output path a budget, so that slack is reported at both libraries.
 set clk_period 10.0
 create_clock -name host_clock -period $clk_period
 
@@ -22,7 +22,6 @@ set_input_transition 0.2 [all_inputs]
 set_load 0.040 [get_ports ENO]
 set_load 0.020 [get_ports ENB]
 set_load 0.060 [get_ports BANK_ON]
-set_load 0.002 [get_ports BANK_OFF]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -60,7 +60,7 @@ echo "hold_slack_ns = $hold"
 # The whole-circuit benches simulate spice/fantail_ctrl.sp, so it must be this run's netlist.
 # The path is given from the run folder, so that the file's header is the same for every run.
 (cd "$out" && PYTHONPATH="$root" python3 -m fantail.netlist results/ihp-sg13g2/fantail_ctrl/base/6_final.v \
-  fantail_ctrl.sp --ports EN,RANGE,ENB,ENO,BANK_ON,BANK_OFF) > "$out/netlist.log" 2>&1 \
+  fantail_ctrl.sp --ports EN,RANGE,KEY,ENB,ENO,BANK_ON) > "$out/netlist.log" 2>&1 \
   || { cat "$out/netlist.log" >&2; fail "the final netlist could not be turned into SPICE"; }
 if [ $update -eq 1 ]; then
   cp "$out/fantail_ctrl.sp" "$root/spice/fantail_ctrl.sp" || fail "cannot write spice/fantail_ctrl.sp"

@@ -1,10 +1,10 @@
 module fantail_ctrl (
     input  logic EN,
     input  logic RANGE,
+    input  logic KEY,
     output logic ENB,
     output logic ENO,
-    output logic BANK_ON,
-    output logic BANK_OFF
+    output logic BANK_ON
 );
 
   // enables
@@ -14,7 +14,7 @@ module fantail_ctrl (
   // bank select
   // The bank is held on while EN is low, so its switch nodes rest at VSS and not at VDD,
   // where the fast start-up would lift them past 1.5 V before the bias divider settles.
-  assign BANK_ON  = ~(RANGE & EN);
-  assign BANK_OFF = RANGE;
+  // KEY high selects the other range.
+  assign BANK_ON = ~(EN & (RANGE ^ KEY));
 
 endmodule

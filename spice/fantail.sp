@@ -1,7 +1,7 @@
-.subckt fantail VDD VSS IREF EN RANGE LP LN OUTP OUTN
+.subckt fantail VDD VSS IREF EN RANGE KEY LP LN OUTP OUTN
 
-xctrl EN RANGE ENB ENO BANK_ON BANK_OFF VDD VSS fantail_ctrl
-xkeep EN RANGE VDD VSS fantail_keep
+xctrl EN RANGE KEY ENB ENO BANK_ON VDD VSS fantail_ctrl
+xkeep EN RANGE KEY VDD VSS fantail_keep
 xtail VDD IREF ENO TAIL_OUT fantail_tail
 xcore TAIL LP LN VSS fantail_core
 xbank LP LN BANK_ON ENO VDD VSS fantail_bank

@@ -8,26 +8,28 @@ module fantail_ctrl_tb;
 
   // host drivers
   // A released driver (z) stands for an open pin. The nets are tri0 because the analog
-  // keepers hold an open EN or RANGE low.
+  // keepers hold an open EN, RANGE or KEY low.
   logic en_drive;
   logic range_drive;
+  logic key_drive;
   tri0 en_pin;
   tri0 range_pin;
+  tri0 key_pin;
   assign en_pin = en_drive;
   assign range_pin = range_drive;
+  assign key_pin = key_drive;
 
   wire enb;
   wire eno;
   wire bank_on;
-  wire bank_off;
 
   fantail_ctrl dut (
       .EN(en_pin),
       .RANGE(range_pin),
+      .KEY(key_pin),
       .ENB(enb),
       .ENO(eno),
-      .BANK_ON(bank_on),
-      .BANK_OFF(bank_off)
+      .BANK_ON(bank_on)
   );
 
   int failures = 0;
@@ -35,14 +37,16 @@ module fantail_ctrl_tb;
   integer seed = 7;
 
   // reference model
-  // columns: ENB ENO BANK_ON BANK_OFF
-  function automatic logic [3:0] model(input logic enable, input logic range_high);
-    case ({enable, range_high})
-      2'b00: return 4'b1010;
-      2'b01: return 4'b1011;
-      2'b10: return 4'b0110;
-      2'b11: return 4'b0101;
-      default: return 4'bxxxx;
+  // columns: ENB ENO BANK_ON
+  function automatic logic [2:0] model(input logic enable, input logic range_high,
+                                       input logic key_high);
+    case ({enable, range_high, key_high})
+      3'b000, 3'b001, 3'b010, 3'b011: return 3'b101;
+      3'b100: return 3'b011;
+      3'b101: return 3'b010;
+      3'b110: return 3'b010;
+      3'b111: return 3'b011;
+      default: return 3'bxxx;
     endcase
   endfunction
 
@@ -59,18 +63,19 @@ module fantail_ctrl_tb;
   endfunction
 
   task automatic check(input string step);
-    string names[4] = '{"ENB", "ENO", "BANK_ON", "BANK_OFF"};
-    logic [3:0] expected;
-    logic [3:0] actual;
+    string names[3] = '{"ENB", "ENO", "BANK_ON"};
+    logic [2:0] expected;
+    logic [2:0] actual;
     #SETTLE;
-    expected = model(level(en_drive), level(range_drive));
-    actual = {enb, eno, bank_on, bank_off};
+    expected = model(level(en_drive), level(range_drive), level(key_drive));
+    actual = {enb, eno, bank_on};
     checks++;
-    for (int index = 0; index < 4; index++) begin
-      if (actual[3-index] !== expected[3-index]) begin
+    for (int index = 0; index < 3; index++) begin
+      if (actual[2-index] !== expected[2-index]) begin
         failures++;
-        $display("%s at %0t: %s is %b, model %b (EN %b, RANGE %b)", step, $time, names[index],
-                 actual[3-index], expected[3-index], en_drive, range_drive);
+        $display("%s at %0t: %s is %b, model %b (EN %b, RANGE %b, KEY %b)", step, $time,
+                 names[index], actual[2-index], expected[2-index], en_drive, range_drive,
+                 key_drive);
       end
     end
   endtask
@@ -81,34 +86,43 @@ module fantail_ctrl_tb;
     // power-up
     en_drive = 1'bx;
     range_drive = 1'bx;
+    key_drive = 1'bx;
     #SETTLE;
     en_drive = 1'bz;
     range_drive = 1'bz;
+    key_drive = 1'bz;
     check("power-up");
 
     // every combination, open pins included
     for (int i = 0; i < 3; i++) begin
       for (int j = 0; j < 3; j++) begin
-        en_drive = LEVELS[i];
-        range_drive = LEVELS[j];
-        check("combination");
+        for (int k = 0; k < 3; k++) begin
+          en_drive = LEVELS[i];
+          range_drive = LEVELS[j];
+          key_drive = LEVELS[k];
+          check("combination");
+        end
       end
     end
 
     // fixed-seed changes
+    // about one step in five toggles KEY alone, as keying does
     for (int step = 0; step < CHANGES; step++) begin
-      case ($unsigned($random(seed)) % 3)
+      case ($unsigned($random(seed)) % 5)
         0: en_drive = pick($unsigned($random(seed)));
         1: range_drive = pick($unsigned($random(seed)));
+        2: key_drive = pick($unsigned($random(seed)));
+        3: key_drive = ~level(key_drive);
         default: begin
           en_drive = pick($unsigned($random(seed)));
           range_drive = pick($unsigned($random(seed)));
+          key_drive = pick($unsigned($random(seed)));
         end
       endcase
       check("sequence");
     end
 
-    $display("%0d checks of 4 outputs", checks);
+    $display("%0d checks of 3 outputs", checks);
     $display("failures = %0d", failures);
     $finish;
   end

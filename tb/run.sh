@@ -13,7 +13,7 @@ mkdir -p "$out" || exit 1
 iverilog -g2012 -Wall -Wno-timescale -o "$out/fantail_ctrl_tb.vvp" \
   "$root/tb/fantail_ctrl_tb.sv" "$root/rtl/fantail_ctrl.sv" || { echo "logic: iverilog failed" >&2; exit 1; }
 
-# the bench ends after 4.1 us of simulated time, so a minute means a hang
+# the bench ends after 4.3 us of simulated time, so a minute means a hang
 timeout 60 vvp -n "$out/fantail_ctrl_tb.vvp" > "$out/vvp.log" 2>&1
 status=$?
 cat "$out/vvp.log"

@@ -271,3 +271,36 @@ def test_model_case_without_a_figure_fails(tmp_path):
     run, values = model_run(tmp_path, with_figure=False)
     with pytest.raises(DatasheetError, match="no figure of the model"):
         datasheet.model_cases(config(), values, run)
+
+
+def keying_run(tmp_path, opening_columns="time_ns lp_v ln_v sp_v sn_v gate_v"):
+    case = datasheet.parse_where("ss_cold coil_nh=38 range_sel=0", CORNERS)
+    folder = tmp_path / "spec" / "keying" / case.folder
+    folder.mkdir(parents=True)
+    ends = np.arange(200) * 0.9
+    frequency = np.where((ends // 50) % 2 == 0, 1.0, 1.15)
+    lines = ["time_ns frequency_ghz"] + [f"{end:.3f} {value:.4f}" for end, value in zip(ends, frequency)]
+    (folder / "keying_periods.txt").write_text("\n".join(lines) + "\n")
+    offset = np.linspace(-2, 12, 300)
+    drain = 0.6 + 0.4 * np.sin(2 * np.pi * offset)
+    lines = [opening_columns] + [f"{t:.4f} 0.5 0.5 {v:.4f} {1.2 - v:.4f} 0" for t, v in zip(offset, drain)]
+    (folder / "keying_opening.txt").write_text("\n".join(lines) + "\n")
+    return case
+
+
+def test_keying_plot_shows_the_carrier_and_the_switch_nodes(tmp_path):
+    case = keying_run(tmp_path)
+    figure = datasheet.keying_plot(tmp_path, case, datasheet.describe(case), RUN_NAME)
+    carrier, nodes = figure.axes
+    frequency = carrier.get_lines()[0].get_ydata()
+    assert min(frequency) == pytest.approx(1.0) and max(frequency) == pytest.approx(1.15)
+    assert RUN_NAME in carrier.get_title() and "ss_cold, 38 nH, range 0" in carrier.get_title()
+    labels = [line.get_label() for line in nodes.get_lines()]
+    assert labels[:3] == ["SP", "SN", "switch gate"]
+    assert min(nodes.get_lines()[0].get_ydata()) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_keying_plot_with_garbled_columns_fails(tmp_path):
+    case = keying_run(tmp_path, opening_columns="time_ns sp_v sn_v")
+    with pytest.raises(DatasheetError, match="expected the columns"):
+        datasheet.keying_plot(tmp_path, case, datasheet.describe(case), RUN_NAME)
