@@ -26,7 +26,7 @@ ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(lp) v(ln) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.bank_on)
+save v(lp) v(ln) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate)
 let f_supply = vector(3)
 let index = 0
 let switch_vmax_v = 0
@@ -47,7 +47,7 @@ foreach supply 1.08 1.20 1.32
   let f_supply[index] = 40/(last - first)
   let vs_p = v(xdut.xbank.sp)
   let vs_n = v(xdut.xbank.sn)
-  let vs_g = v(xdut.bank_on)
+  let vs_g = v(xdut.xbank.gate)
   foreach term vecmax(abs(vs_p-vs_n)) vecmax(abs(vs_g-vs_p)) vecmax(abs(vs_g-vs_n)) vecmax(abs(vs_p)) vecmax(abs(vs_n)) vecmax(abs(vs_g))
     let across = $term
     let switch_vmax_v = (switch_vmax_v + across + abs(switch_vmax_v - across))/2

@@ -34,7 +34,7 @@ bquiet lp ln i = v(lp,ln) * 20m * (time < {t_seed-10p} ? 1 : (time < {t_seed} ? 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.bank_on) @r.xdut.rwire_tail[i] v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
+save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate) @r.xdut.rwire_tail[i] v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
 
 * quiet run
 tran 0.2n 200n
@@ -208,7 +208,7 @@ echo "power_mw = $&power_mw"
 * bank switch, largest voltage across two terminals
 let vs_p = v(xdut.xbank.sp)
 let vs_n = v(xdut.xbank.sn)
-let vs_g = v(xdut.bank_on)
+let vs_g = v(xdut.xbank.gate)
 let vds = vecmax(abs(vs_p - vs_n))
 let vgd = vecmax(abs(vs_g - vs_p))
 let vgs = vecmax(abs(vs_g - vs_n))

@@ -23,6 +23,7 @@ Block diagram
                │                                          │ ││
    EN ────► fantail_ctrl ──────BANK_ON────────► fantail_bank ├─┤  fixed MIM and
    RANGE ─► (kit cells)                         on LP, LN     ││  MIM–NMOS–MIM
+   KEY ───►    │                                              ││
                │ ENO, ENB                                     ││
                └──────────────► fantail_buf ◄──── LP, LN ─────┘│
                                 ├──► OUTP ──► class-E inverter (sg13g2_inv_8)
@@ -36,10 +37,10 @@ Block diagram
      - Contents
      - Netlist
    * - fantail_ctrl
-     - ENB and a buffered EN (ENO) from EN, and BANK_ON, the NAND of RANGE and EN
+     - ENB and a buffered EN (ENO) from EN, and BANK_ON, the NAND of EN and RANGE XOR KEY
      - kit cells, the stock OpenROAD flow's netlist of the RTL
    * - fantail_keep
-     - weak pull-downs that hold an undriven EN or RANGE low
+     - weak pull-downs that hold an undriven EN, RANGE or KEY low
      - schematic
    * - fantail_tail
      - PMOS mirror 1:25 from IREF with an rppd filter on the mirror gate, whose ends
@@ -51,7 +52,8 @@ Block diagram
      - drawn, extracted
    * - fantail_bank
      - fixed MIM across the tank and a MIM–NMOS–MIM switched pair, whose switch nodes
-       are held at mid-supply by an rhigh divider while the switch is off
+       are held at mid-supply by an rhigh divider while the switch is off, and are
+       lifted by two followers before the switch's delayed gate falls
      - drawn, extracted
    * - fantail_buf
      - per side a coupling MIM, an inverter self-biased through rhigh, an inverter and a
@@ -85,6 +87,10 @@ Pins
    * - RANGE
      - CMOS input
      - Low selects range 0 and high selects range 1. Weak pull-down.
+   * - KEY
+     - CMOS input
+     - Keying data. High selects the other range while EN is high. Weak pull-down,
+       so an open KEY leaves RANGE in control.
    * - LP, LN
      - analog
      - Tank nodes, wired to the off-core coil.
@@ -180,5 +186,50 @@ switches the bank off and selects range 1, about 1.15 times the range-0 frequenc
 RANGE may be changed while the oscillator runs. Glitches on EN and RANGE are not
 filtered, so a short pulse on EN can pass a pulse to the class-E driver. A supply
 that ramps with EN left open passes no pulse to the driver (row power_up_no_pulse).
+
+Keying
+~~~~~~
+
+KEY carries backward-telemetry data to the range bank. While EN is high the bank
+follows RANGE XOR KEY, so with RANGE low a high KEY selects range 1, and with RANGE
+high it selects range 0. The data is binary FSK with a frequency step equal to the
+range ratio, at 20 Mbit/s NRZ, and a reader decodes it by timing carrier periods.
+KEY is asynchronous to the carrier, and an edge may fall at any phase. With EN low,
+KEY has no effect and the idle current is unchanged whether KEY is low or high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - data rate
+     - 20 Mbit/s NRZ, 50 ns symbols
+   * - settling, KEY edge at the pin to the carrier within 0.5 % of the symbol's
+       settled frequency
+     - |keying_settle| at worst
+   * - bit errors, a period threshold halfway between the two settled frequencies
+     - |keying_bit_errors|
+   * - shortest OUTP or OUTN pulse, in percent of the shorter settled period
+     - |keying_min_pulse|
+   * - supply power while keying at tt
+     - |keying_power|, about 45 pJ a bit at 20 Mbit/s
+   * - lowest bank switch node
+     - |keying_switch_node|
+   * - largest voltage across the bank switch
+     - |keying_switch_voltage|
+
+When the bank opens, the switch nodes would otherwise swing from VSS and
+forward-bias the switch's junctions. A NOR of BANK_ON and a delayed copy of it
+drives two NMOS followers, which lift both switch nodes toward VDD - Vth within
+about 0.5 ns while the switch still shorts them. The switch gate falls after a
+delay of 0.5 ns (ff_cold) to 1.2 ns (ss_cold) and ramps down over about 1 ns, so the
+switch lets go over several carrier periods. A closing lowers the nodes through
+weak pull-downs over a few ns, which keeps the step out of the buffer's
+single-ended chains. The keying rows are judged on a pattern of 18 symbols with
+single and double symbols, whose edges put BANK_ON in each of the eight octants of
+the carrier, for openings and closings apart, at every corner with both coils and
+RANGE low, and at tt with 38 nH and RANGE high. The settling is mostly the
+amplitude's own settling to the new range.
 
 .. include:: datasheet_results.rst

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it. The
 table keeps each finding that held, with the fix adopted and the test or run that
-covers it today. Findings S1 and S2 come from a second reading of the plan, and L1 to
+covers it today. Findings S1 and S2 come from a second reading of the plan, L1 to
 L5 from a review of the first whole circuit, read from its netlists and from
-waveforms rerun at the slow corners. Where no test covers a finding yet, the table
+waveforms rerun at the slow corners, L6 to L9 from a review of the signed-off
+circuit, and K1, K2 and K4 from a review of the plan of the keying mode. Where no test covers a finding yet, the table
 says so and the item is listed in ``signoff/pending``.
 
 .. list-table::
@@ -172,3 +173,55 @@ says so and the item is listed in ``signoff/pending``.
      - Project rows buffer_bias_settle (quiet run of the tran bench, at most 100 ns
        from the enable edge) and buffer_bias_margin (loop bench, phase margin of at
        least 60 degrees from two current injections, ``fantail.loop``).
+   * - L6
+     - ``make`` on a fresh clone stops at its first bench, because the tran and margin
+       benches simulate the extracted core, tail and bank and the target never draws
+       them.
+     - Minor
+     - Every target that simulates depends on ``layout``.
+     - ``make`` run once on a fresh clone (see below).
+   * - L7
+     - With RANGE toggled every 200 ns while running, SP reached -0.57 V at ss_cold with
+       38 nH when the bank opened at full swing.
+     - Serious
+     - See K1.
+     - Project rows keying_switch_node and keying_switch_node_range_high.
+   * - L8
+     - BANK_OFF is buffered, routed and timed, and sets the tightest hold slack, but no
+       block reads it.
+     - Minor
+     - Removed from the RTL, the flow's constraints and the netlist.
+     - logic_bench and the flow rows on the control without it.
+   * - L9
+     - ``fantail.model`` imports ``fantail.modelbench``, which imports the model.
+     - Minor
+     - The model is a leaf. The command that prints a run's longer records is
+       ``python3 -m fantail.modelbench --report RUN_FOLDER``, which ``make model``
+       calls.
+     - ``tests/test_model.py`` imports both modules; ``make model``.
+   * - K1
+     - Opening the bank at carrier phase θ0 takes a switch node from VSS to
+       -kA(1 + |cos θ0|), and the feeds lift it with a time constant near 30 ns.
+     - Serious
+     - A NOR of BANK_ON and a delayed copy of it drives two NMOS followers from VDD,
+       which lift SP and SN toward VDD - Vth while the switch still shorts them. The
+       switch gate falls after the delay and ramps down over about 1 ns, so the switch
+       lets go over several periods and freezes no differential charge. Weak
+       pull-downs lower the nodes over a few ns at a closing (Design failures, from
+       "Bank switch nodes below ground at a keyed opening" to "Runt pulses at
+       closings").
+     - Project rows keying_switch_node, keying_switch_voltage, keying_settle and
+       keying_min_pulse at every corner with both coils, and their range-high rows at
+       tt. The startup_margin, range_ratio and supply_power rows and the bank's own
+       bank_on_loss row cover the bank's new loading.
+   * - K2
+     - A 50 ns symbol puts every KEY edge at about one carrier phase, so the keying
+       rows would see one phase.
+     - Serious
+     - The keying bench stops before each edge, reads the carrier's phase and moves the
+       edge by less than a period so that BANK_ON crosses mid-supply in the centre of
+       the first octant not yet hit, for openings and closings apart. Its measurement
+       (``fantail.keying``) fails the run if an octant is empty.
+     - The keying bench at every case; ``tests/test_keying.py`` plants an empty octant
+       for openings and for closings.
+

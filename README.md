@@ -9,7 +9,8 @@ and a PMOS cross-coupled pair from a PMOS tail mirror; the PMOS pair sits in its
 n-well tied to the tail so that it has no body effect at 1.08 V and -20 °C. A
 MIM bank switched by an NMOS selects range 0 (1.000 GHz with 38 nH) or range 1
 (1.15 times that), and a self-biased inverter buffer turns the tank swing into
-complementary CMOS outputs for the class-E driver's inverters.
+complementary CMOS outputs for the class-E driver's inverters. A KEY pin keys the
+bank at 20 Mbit/s for backward telemetry, selecting the other range while it is high.
 
 ```
  VDD ───────────┬─────────────────────────────────────┐
@@ -21,6 +22,7 @@ complementary CMOS outputs for the class-E driver's inverters.
              │                                          │ ││
  EN ────► fantail_ctrl ──────BANK_ON────────► fantail_bank ├─┤  fixed MIM and
  RANGE ─► (kit cells)                         on LP, LN     ││  MIM–NMOS–MIM
+ KEY ───►    │                                              ││
              │ ENO, ENB                                     ││
              └──────────────► fantail_buf ◄──── LP, LN ─────┘│
                               ├──► OUTP ──► class-E inverter (sg13g2_inv_8)
@@ -164,6 +166,7 @@ and every open row and every part not built yet is listed with its reason in
 | IREF | current input | 20 µA sunk by the host, which turns its sink off while EN is low |
 | EN | CMOS input, static | high runs the oscillator; low turns the tail off, holds OUTP and OUTN low and leaves only leakage; weak pull-down |
 | RANGE | CMOS input, static | low selects range 0, high selects range 1; weak pull-down |
+| KEY | CMOS input, keying data | high selects the other range while EN is high, 20 Mbit/s NRZ; weak pull-down |
 | LP, LN | analog | tank nodes, wired to the off-core coil |
 | OUTP, OUTN | CMOS outputs | complementary carrier, OUTP high while V(LP) > V(LN), each driving one class-E inverter |
 
