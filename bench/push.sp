@@ -35,7 +35,8 @@ foreach supply 1.08 1.20 1.32
   reset
   tran 2p 100n 0 5p
   let vd = v(lp) - v(ln)
-  * 40 periods from 55 ns on, once the kick has settled
+  * 40 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
+  * over another 100 ns, which moves push_pct by under 0.002.
   let first = -1
   let last = -1
   meas tran first when vd=0 rise=1 from=55n

@@ -178,8 +178,8 @@ and every open row and every part not built yet is listed with its reason in
 | `layout/` | one KLayout script a drawn cell (core, tail, bank), placing the kit's PCells one at a time |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
-| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, and core, tail and bank for the drawn cells), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
-| `fantail/` | Python: the model and its bench, the margin and loop-gain measurements, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the datasheet generator, and the gm/ID tables and their reader |
+| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail and bank for the drawn cells), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
+| `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the datasheet generator, and the gm/ID tables and their reader |
 | `signoff/` | the locked limits, the project's configurations (the whole circuit and each drawn cell) and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for their inputs and `tests/faults/` for planted faults |
 | `doc/` | the datasheet, the model, the design review table, the failure log, the crossings and the plots |
