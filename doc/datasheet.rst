@@ -213,7 +213,7 @@ KEY has no effect and the idle current is unchanged whether KEY is low or high.
    * - shortest OUTP or OUTN pulse, in percent of the shorter settled period
      - |keying_min_pulse|
    * - supply power while keying at tt
-     - |keying_power|, about 45 pJ a bit at 20 Mbit/s
+     - |keying_power| at worst, 45.5 pJ a bit with 38 nH (|run|)
    * - lowest bank switch node
      - |keying_switch_node|
    * - largest voltage across the bank switch

@@ -179,7 +179,9 @@ says so and the item is listed in ``signoff/pending``.
        them.
      - Minor
      - Every target that simulates depends on ``layout``.
-     - ``make`` run once on a fresh clone (see below).
+     - ``make`` on a fresh clone of ac746d0
+       ran the layout, the tran bench at tt and the margin bench at tt, and exited 0
+       in 2 minutes 9 seconds.
    * - L7
      - With RANGE toggled every 200 ns while running, SP reached -0.57 V at ss_cold with
        38 nH when the bank opened at full swing.
@@ -224,4 +226,16 @@ says so and the item is listed in ``signoff/pending``.
        (``fantail.keying``) fails the run if an octant is empty.
      - The keying bench at every case; ``tests/test_keying.py`` plants an empty octant
        for openings and for closings.
+   * - K4
+     - The keying bench adds about 2,000 s of single-thread time, and CI already took
+       27.5 minutes of the 30 allowed.
+     - Serious
+     - The tran runs were cut from 920 to 300 ns and their quiet runs from 420 to 200
+       ns, push and ratio from 150 to 100 ns a run, each on evidence that the figures
+       settle well before the new windows. The clean-clone CI run of 0834338 took 26.4
+       minutes with the keying bench, with single-thread times of tran 1650 s, push
+       1596 s, duty 1269 s, model 1102 s, margin 840 s, ratio 542 s and keying 2030 s;
+       its faults took 240 s because they run their corners in turn. That is over the
+       25-minute aim, so the finding stays open.
+     - The CI run's own time, recorded in the README; listed in ``signoff/pending``.
 

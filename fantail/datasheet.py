@@ -638,7 +638,7 @@ def keying_plot(run_dir, case, title, run_name):
     carrier.plot(time, frequency, ".-", markersize=2, linewidth=0.6, color="C0")
     carrier.set_xlabel("time (ns)")
     carrier.set_ylabel("OUTP frequency (GHz)")
-    carrier.set_title(f"Carrier period by period over the keyed pattern, {title} ({run_name})", fontsize=9)
+    carrier.set_title(f"OUTP frequency period by period, {title} ({run_name})", fontsize=9)
     nodes.plot(offset, drain, color="C0", linewidth=0.8, label="SP")
     nodes.plot(offset, source, color="C1", linewidth=0.8, label="SN")
     nodes.plot(offset, gate, color="C2", linewidth=0.8, label="switch gate")

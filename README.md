@@ -31,46 +31,39 @@ bank at 20 Mbit/s for backward telemetry, selecting the other range while it is 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 33884e2 on 2026-12-23 (`.ci/run`,
-which calls `make check`). It gave SIGNOFF PASS for the whole circuit and for each
-drawn cell, and took 29.5 minutes on 8 cores, of which the whole circuit's
-specification rows took 1490 s and its two planted faults 234 s. The core, the tail
-and the bank are drawn (`layout/`) and every bench of the whole circuit simulates
-their extracted netlists, with the parallel fingers of each transistor merged into
-one multiplied device. The buffer and the pin keepers stay schematics by the plan,
-and the control is the stock OpenROAD flow's netlist of its RTL, so signoff labels
-each row "met on the schematic". The column "from" says which. The datasheet
-(`doc/datasheet.rst`) holds the same run's full table and plots. A second clean-clone
-CI run, of 9294ac1, which shares two file readers between the model bench and the
-datasheet, gave the same figure in every row. It took 31.6 minutes, over the
-specification's aim of 30 minutes, with 1626 s for the specification rows. The time
-moves by a minute or two between runs of the same work, and the added cost comes
-from the model bench and from the flow's port buffers (Design failures, "The flow's
-port buffers slow every transient").
+Figures from the clean-clone CI run of commit 0834338 on 2026-12-23 (`.ci/run`,
+which calls `make check`, with an empty HOME). It gave SIGNOFF PASS for the whole
+circuit and for each drawn cell, and took 26.4 minutes on 8 cores, of which the whole
+circuit's rows took 1313 s and its three planted faults 240 s. That is over the
+25-minute aim of the keying work (see "CI time" below). The core, the tail and the
+bank are drawn (`layout/`) and every bench of the whole circuit simulates their
+extracted netlists, with the parallel fingers of each transistor merged into one
+multiplied device. The buffer and the pin keepers stay schematics by the plan, and
+the control is the stock OpenROAD flow's netlist of its RTL, so signoff labels each
+row "met on the schematic". The column "from" says which. The datasheet
+(`doc/datasheet.rst`) holds the same run's full table and plots.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.89 | ss_hot, 31 nH, range 0, mismatch sample 45 of 100 | extracted core, tail, bank | met |
-| startup_time | at most 500 ns | 38.7 ns | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
+| startup_margin | at least 1.5 | 2.87 | ss_hot, 31 nH, range 0, mismatch sample 45 of 100 | extracted core, tail, bank | met |
+| startup_time | at most 500 ns | 38.6 ns | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
 | amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
-| range_ratio | 1.10 to 1.20 | 1.181 (least 1.122) | ss_hot, 31 nH | extracted core, tail, bank | met |
-| supply_pushing | at most 3 % | 2.40 % | ss_cold, 38 nH, range 1 | extracted core, tail, bank | met |
+| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.177) | ff_cold, 38 nH | extracted core, tail, bank | met |
+| supply_pushing | at most 3 % | 2.37 % | ss_cold, 38 nH, range 1 | extracted core, tail, bank | met |
 | supply_power | at most 1.2 mW | 0.959 mW | tt, 31 nH, range 1 | extracted core, tail, bank | met |
-| model_frequency | within ±2 % | +0.63 % (least -0.46 %) | ss_hot, 38 nH, range 1 | model, against extracted core, tail, bank | met |
+| model_frequency | within ±2 % | +0.63 % (least -0.33 %) | ss_hot, 38 nH, range 1 | model, against extracted core, tail, bank | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +1.54 % (38 nH: -0.21 %) | tt, 31 nH | extracted core, tail, bank | met |
-| output_duty | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | extracted core, tail, bank | met |
+| carrier_frequency | within ±3 % | +1.49 % (38 nH: -0.29 %) | tt, 31 nH | extracted core, tail, bank | met |
+| output_duty | 45 to 55 % | 52.4 % | ss_hot, 38 nH, range 1 | extracted core, tail, bank | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
-| logic_setup_slack | at least 0 ns | 5.346 ns | slow library, BANK_ON | routed netlist | met |
-| logic_hold_slack | at least 0 ns | 0.138 ns | fast library, BANK_OFF | routed netlist | met |
+| logic_setup_slack | at least 0 ns | 5.184 ns | slow library, BANK_ON | routed netlist | met |
+| logic_hold_slack | at least 0 ns | 0.177 ns | fast library, ENB | routed netlist | met |
 
 The phase-noise estimate misses the stretch goal by up to 2.7 dB. It takes the noise
 factor from the core's operating point (6.2 to 9.1 dB against the plan's 5 dB) and
 the devices' flicker corner near 4 MHz as the 1/f³ corner, so it is a rough and
-pessimistic figure (`doc/model.rst`). The planted faults were all caught in the same
-run. ctrl_bank_hold gave 67 failures in logic_bench, bank_mim_width gave a range
-ratio of 1.057 to 1.087 at every corner, and tail_mirror_units, in the tail's own
+pessimistic figure (`doc/model.rst`). In the same run, tail_mirror_units, in the tail's own
 configuration, gave a tail current of 274 to 324 µA. In a scratch run of the model
 bench at tt, 38 nH, range 0 on a copy with tail_mirror_units planted, the model's
 amplitude fell from 790 to 589 mV, its carrier rose from 0.997 to 1.048 GHz and its
@@ -82,22 +75,56 @@ circuit.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| idle_current | at most 1 µA at tt | 0.013 µA | tt | met |
-| power_up_current | at most 1 µA at tt | 0.013 µA | tt, supply ramped with EN open | met |
+| idle_current | at most 1 µA at tt | 0.018 µA | tt, KEY low and high | met |
+| power_up_current | at most 1 µA at tt | 0.019 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
-| switch_voltage | at most 1.5 V | 1.361 V | ff_cold, 38 nH, range 0 | met |
-| switch_voltage_push | at most 1.5 V | 1.376 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 105.1 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -2.5 % | ff_cold, 31 nH, range 0 | met |
+| switch_voltage | at most 1.5 V | 1.432 V | ff_cold, 38 nH, range 1 | met |
+| switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
+| output_high (peak) | at least 90 % of VDD | 105.2 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -2.4 % | ff_cold, 38 nH, range 0 | met |
 | output_duty_n | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | met |
-| tail_settle | at most 100 ns from EN | 33.9 ns | ss_cold | met |
+| tail_settle | at most 100 ns from EN | 33.8 ns | ss_cold | met |
 | buffer_bias_settle | at most 100 ns from EN | 38.2 ns | ss_cold, 38 nH | met |
 | buffer_bias_margin | at least 60 degrees | 98.9 | ss_cold | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.32 to 53.38 % | ff_cold and ss_hot, 31 nH | met |
-| asymmetric_startup_time | at most 500 ns | 38.5 ns | ss_cold, 31 nH, seed coil's shunts | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.25 to 53.35 % | ff_cold and ss_hot, 31 nH | met |
+| asymmetric_startup_time | at most 500 ns | 38.4 ns | ss_cold, 31 nH, seed coil's shunts | met |
 | asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +1.55 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.94 to 51.26 % | ss_cold, 38 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.51 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.94 to 51.29 % | ss_cold, 38 nH, seed coil's shunts | met |
+
+The keying rows, also the project's own, hold at every corner with both coils and
+RANGE low, and at tt with 38 nH and RANGE high, over a pattern of 18 symbols whose
+edges put BANK_ON in each carrier octant for openings and closings apart.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| keying_bit_errors | at most 0 | 0 | every case | met |
+| keying_settle | at most 15 ns | 11.5 ns | ss_cold, 38 nH | met |
+| keying_min_pulse | at least 40 % | 44.4 % | ss_cold, 31 nH | met |
+| keying_switch_node | at least -0.3 V | -0.057 V | ff_cold, 38 nH | met |
+| keying_switch_voltage | at most 1.5 V | 1.416 V | ff_cold, 38 nH | met |
+| keying_amplitude | at least 300 mV | 578 mV | ss_cold, 31 nH | met |
+| keying_power | at most 1.2 mW at tt | 0.945 mW | tt, 31 nH | met |
+
+The planted faults were caught in the same run: bank_mim_width gave a range ratio of
+1.056 to 1.084, ctrl_bank_hold 126 failures in logic_bench, and ctrl_key_or (KEY
+joined to RANGE by OR instead of XOR) 14.
+
+### CI time
+
+Single-thread time by bench in the same run, from each run folder's file times:
+tran 1650 s (20 runs), push 1596 s (16), duty 1269 s (60), model 1102 s (16),
+margin 840 s (800), ratio 542 s (8), keying 2030 s (9 runs, up to 296 s), flow
+213 s, the rest under 30 s. The tran runs were cut from 920 to 300 ns and their quiet
+runs from 420 to 200 ns, and push and ratio from 150 to 100 ns a run, which saved
+about 4,000 s against the run of 02143de with every figure within a small fraction
+of its row's room. The 9,300 s in all fill 8 cores for about 1,160 s, and the run
+spent 1313 s on the rows and 240 s on the faults. The faults run their corners one
+after another (bank_mim_width reruns range_ratio at each corner in turn, 60 s
+each), so they do not shrink with more cores. A larger max time step was tried on
+ratio, push and keying, and moved the carrier by 0.17 % and push_pct by 0.06, so
+the steps stay. CI at 26.4 minutes is therefore over the 25-minute aim, and the
+item stays listed in `signoff/pending`.
 
 Each drawn cell has its own configuration with DRC, LVS and one row on the cell
 alone.
@@ -106,7 +133,7 @@ alone.
 |---|---|---|---|---|
 | fantail_core | 19.96 × 19.76 µm | core_conductance | at least 2.13 mS | 2.78 mS at ss_hot |
 | fantail_tail | 45.12 × 11.1 µm | tail_current | 420 to 580 µA | 457 to 540 µA |
-| fantail_bank | 50.4 × 21.45 µm | bank_on_loss | at most 65 µS | 58.3 µS at ss_hot |
+| fantail_bank | 50.4 × 28.52 µm | bank_on_loss | at most 65 µS | 58.5 µS at ss_hot |
 
 The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
 seed, because the symmetric deck otherwise starts from round-off before the tail
