@@ -226,7 +226,8 @@ about 0.5 ns while the switch still shorts them. The switch gate falls after a
 delay of 0.5 ns (ff_cold) to 1.2 ns (ss_cold) and ramps down over about 1 ns, so the
 switch lets go over several carrier periods. A closing lowers the nodes through
 weak pull-downs over a few ns, which keeps the step out of the buffer's
-single-ended chains. The keying rows are judged on a pattern of 18 symbols with
+single-ended chains. These timings come from scratch runs of a short keyed deck
+on schematics at the four corners, which are not kept. The keying rows are judged on a pattern of 18 symbols with
 single and double symbols, whose edges put BANK_ON in each of the eight octants of
 the carrier, for openings and closings apart, at every corner with both coils and
 RANGE low, and at tt with 38 nH and RANGE high. The settling is mostly the

@@ -184,7 +184,8 @@ says so and the item is listed in ``signoff/pending``.
        in 2 minutes 9 seconds.
    * - L7
      - With RANGE toggled every 200 ns while running, SP reached -0.57 V at ss_cold with
-       38 nH when the bank opened at full swing.
+       38 nH when the bank opened at full swing (the review's own run of 02143de,
+       extracted core, tail and bank).
      - Serious
      - See K1.
      - Project rows keying_switch_node and keying_switch_node_range_high.

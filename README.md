@@ -94,7 +94,9 @@ circuit.
 
 The keying rows, also the project's own, hold at every corner with both coils and
 RANGE low, and at tt with 38 nH and RANGE high, over a pattern of 18 symbols whose
-edges put BANK_ON in each carrier octant for openings and closings apart.
+edges put BANK_ON in each carrier octant for openings and closings apart, on the
+extracted core, tail and bank with the other blocks as schematics, in the same CI
+run.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
