@@ -71,13 +71,13 @@ def phase(moment, zero_rises):
     return (moment - start) / (end - start)
 
 
-def symbol_edges(first, symbol, bits):
+def symbol_edges(bits):
     """Indices of the symbols that begin with a KEY edge, from a low KEY before the pattern."""
     levels = [0] + list(bits)
     return [k for k in range(len(bits)) if levels[k + 1] != levels[k]]
 
 
-def settled_periods(rises, starts, ends, bits):
+def settled_periods(rises, ends, bits):
     """Settled OUTP period of each KEY level, from the end of its longest run of symbols."""
     periods = {}
     for level in (0, 1):
@@ -133,7 +133,7 @@ def measure(waves, first, symbol, bits):
     window = (time >= first) & (time <= end)
 
     # key edges at the pin against the pattern
-    edge_symbols = symbol_edges(first, symbol, bits)
+    edge_symbols = symbol_edges(bits)
     key_edges = crossings(time, waves["v(key)"], mid)
     key_edges = key_edges[key_edges >= first - 1e-9]
     if len(key_edges) != len(edge_symbols):
@@ -170,7 +170,7 @@ def measure(waves, first, symbol, bits):
     ends = starts[1:] + [end]
 
     rises = crossings(time, waves["v(outp)"], mid, +1)
-    periods = settled_periods(rises, starts, ends, bits)
+    periods = settled_periods(rises, ends, bits)
     if abs(periods[0] / periods[1] - 1) < 0.02:
         raise ValueError("the two states' periods are within 2 %, no keying")
     threshold = 2 / (1 / periods[0] + 1 / periods[1])
