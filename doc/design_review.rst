@@ -234,12 +234,14 @@ and the item is listed in ``signoff/pending``.
      - Serious
      - The tran runs were cut from 920 to 300 ns and their quiet runs from 420 to 200
        ns, push and ratio from 150 to 100 ns a run, each on evidence that the figures
-       settle well before the new windows. The clean-clone CI run of 0834338 took 26.4
-       minutes with the keying bench, with single-thread times of tran 1650 s, push
-       1596 s, duty 1269 s, model 1102 s, margin 840 s, ratio 542 s and keying 2030 s;
-       its faults took 240 s because they run their corners in turn. That is over the
-       25-minute aim, so the finding stays open.
-     - The CI run's own time, recorded in the README; listed in ``signoff/pending``.
+       settle well before the new windows. The clean-clone CI run of 0834338 still took
+       26.4 minutes, with 240 s of serial faults (M3) and the keying runs, the longest
+       of all, started last because signoff starts the benches in the order of their
+       first rows. With the bank fault moved to the bank's own row and the keying rows
+       placed ahead of the other project rows, the clean-clone CI run of 0ee581e took
+       20.1 minutes, with single-thread times of keying 2182 s, tran 1519 s, push
+       1530 s, duty 1226 s, model 1055 s, margin 872 s and ratio 539 s, 8,990 s in all.
+     - The CI run's own time, recorded in the README.
    * - M1
      - Keyed at ss_cold with 38 nH, the carrier overshoots to 1.207 GHz after an
        opening and falls to 1.1865 GHz as the amplitude climbs from 0.72 to 0.90 V,
@@ -250,7 +252,7 @@ and the item is listed in ``signoff/pending``.
        phase-noise estimate, so it is to be measured first (the carrier's sensitivity
        to the amplitude and the tail current) before a lever is chosen.
      - keying_settle at every corner (11.5 ns of 15 in the clean-clone CI run of
-       0834338). The sensitivities are not measured yet, and the item is listed in
+       0ee581e). The sensitivities are not measured yet, and the item is listed in
        ``signoff/pending``.
    * - M2
      - The first output pulses after the enable edge are 34 to 35 % of the period

@@ -31,11 +31,12 @@ bank at 20 Mbit/s for backward telemetry, selecting the other range while it is 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 0834338 on 2026-12-23 (`.ci/run`,
-which calls `make check`, with an empty HOME). It gave SIGNOFF PASS for the whole
-circuit and for each drawn cell, and took 26.4 minutes on 8 cores, of which the whole
-circuit's rows took 1313 s and its three planted faults 240 s. That is over the
-25-minute aim of the keying work (see "CI time" below). The core, the tail and the
+Figures from the clean-clone CI run of commit 0ee581e on 2026-12-23 (`.ci/run`,
+which calls `make check`, with an empty HOME and a copy of the shared lock beside the
+clone). It gave SIGNOFF PASS for the whole circuit and for each drawn cell, and took
+20.1 minutes on 8 cores, of which the whole circuit's rows took 1166 s (see "CI time"
+below). Every row gave the same figure as in the run of 0834338, from which the
+datasheet's table and plots were made. The core, the tail and the
 bank are drawn (`layout/`) and every bench of the whole circuit simulates their
 extracted netlists, with the parallel fingers of each transistor merged into one
 multiplied device. The buffer and the pin keepers stay schematics by the plan, and
@@ -63,8 +64,7 @@ row "met on the schematic". The column "from" says which. The datasheet
 The phase-noise estimate misses the stretch goal by up to 2.7 dB. It takes the noise
 factor from the core's operating point (6.2 to 9.1 dB against the plan's 5 dB) and
 the devices' flicker corner near 4 MHz as the 1/f³ corner, so it is a rough and
-pessimistic figure (`doc/model.rst`). In the same run, tail_mirror_units, in the tail's own
-configuration, gave a tail current of 274 to 324 µA. In a scratch run of the model
+pessimistic figure (`doc/model.rst`). In a scratch run of the model
 bench at tt, 38 nH, range 0 on a copy with tail_mirror_units planted, the model's
 amplitude fell from 790 to 589 mV, its carrier rose from 0.997 to 1.048 GHz and its
 phase noise at 1 MHz rose from -109.7 to -109.0 dBc/Hz, with the model still within
@@ -108,34 +108,45 @@ run.
 | keying_amplitude | at least 300 mV | 578 mV | ss_cold, 31 nH | met |
 | keying_power | at most 1.2 mW at tt | 0.945 mW | tt, 31 nH | met |
 
-The planted faults were caught in the same run: bank_mim_width gave a range ratio of
-1.056 to 1.084, ctrl_bank_hold 126 failures in logic_bench, and ctrl_key_or (KEY
-joined to RANGE by OR instead of XOR) 14.
+The planted faults were caught in the same run: ctrl_bank_hold gave 126 failures in
+logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. The bank's
+and the tail's faults are caught in their own configurations (below).
 
 ### CI time
 
-Single-thread time by bench in the same run, from each run folder's file times:
-tran 1650 s (20 runs), push 1596 s (16), duty 1269 s (60), model 1102 s (16),
-margin 840 s (800), ratio 542 s (8), keying 2030 s (9 runs, up to 296 s), flow
-213 s, the rest under 30 s. The tran runs were cut from 920 to 300 ns and their quiet
-runs from 420 to 200 ns, and push and ratio from 150 to 100 ns a run, which saved
-about 4,000 s against the run of 02143de with every figure within a small fraction
-of its row's room. The 9,300 s in all fill 8 cores for about 1,160 s, and the run
-spent 1313 s on the rows and 240 s on the faults. The faults run their corners one
-after another (bank_mim_width reruns range_ratio at each corner in turn, 60 s
-each), so they do not shrink with more cores. A larger max time step was tried on
-ratio, push and keying, and moved the carrier by 0.17 % and push_pct by 0.06, so
-the steps stay. CI at 26.4 minutes is therefore over the 25-minute aim, and the
-item stays listed in `signoff/pending`.
+Single-thread time by bench in the run of 0ee581e, from each run folder's file times:
+keying 2182 s (9 runs, up to 303 s), tran 1519 s (20), push 1530 s (16), duty
+1226 s (60), model 1055 s (16), margin 872 s (800), ratio 539 s (8), flow 44 s, the
+rest under 10 s, 8,990 s in all. That fills 8 cores for about 1,120 s, and the rows
+took 1166 s.
 
-Each drawn cell has its own configuration with DRC, LVS and one row on the cell
-alone.
+Two changes brought CI from 26.4 minutes (the run of 0834338) to 20.1. The planted
+bank fault was caught by rerunning range_ratio at each corner in turn, 240 s that more
+cores do not shorten. It is now caught by the bank's own capacitance step (bank_step,
+2 s). signoff starts the benches in the order of their first rows, so the keying
+runs, the longest of all, started last, at 887 s in the clean-clone CI run of
+9edc533, and held
+the run to 1403 s. Their rows now come ahead of the other project rows, the keying
+runs start at 633 s, and the short duty runs fill the cores at the end. The tran
+runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to 200 ns, and
+push and ratio from 150 to 100 ns a run. A larger max time step was tried on ratio,
+push and keying, and moved the carrier by 0.17 % and push_pct by 0.06, so the steps
+stay.
+
+Each drawn cell has its own configuration with DRC, LVS and a row on the cell alone
+(two for the bank).
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
 | fantail_core | 19.96 × 19.76 µm | core_conductance | at least 2.13 mS | 2.78 mS at ss_hot |
 | fantail_tail | 45.12 × 11.1 µm | tail_current | 420 to 580 µA | 457 to 540 µA |
 | fantail_bank | 50.4 × 28.52 µm | bank_on_loss | at most 65 µS | 58.5 µS at ss_hot |
+| | | bank_step | 130 to 250 fF | 168.4 fF at ff_cold to 208.6 fF at ss_cold |
+
+In the same run each cell's planted fault was caught there: core_well_tap (the PMOS
+pair's well left without its tie to TAIL) by LVS, tail_mirror_units with a tail
+current of 274 to 324 µA, and bank_mim_width (the switched MIMs drawn and netlisted
+with 11.6 µm sides) with a step of 75.1 to 94.3 fF.
 
 The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
 seed, because the symmetric deck otherwise starts from round-off before the tail
