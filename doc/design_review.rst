@@ -7,8 +7,8 @@ covers it today. Findings S1 and S2 come from a second reading of the plan, L1 t
 L5 from a review of the first whole circuit, read from its netlists and from
 waveforms rerun at the slow corners, L6 to L9 from a review of the signed-off
 circuit, K1, K2 and K4 from a review of the plan of the keying mode, and M1 to M3 from a
-review of the keying mode as built. Where no test covers a finding yet, the table says so
-and the item is listed in ``signoff/pending``.
+review of the keying mode as built. Where no test covers a finding yet, the table says so,
+and where a row of the specification is unmet, it is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +246,26 @@ and the item is listed in ``signoff/pending``.
      - Keyed at ss_cold with 38 nH, the carrier overshoots to 1.207 GHz after an
        opening and falls to 1.1865 GHz as the amplitude climbs from 0.72 to 0.90 V,
        because the pairs' capacitance follows the swing, the common mode and the tail
-       current.
+       current (keying run of the review of 0a8caf9, extracted core, tail and bank).
      - Minor
      - None yet. The same dependence sets supply_pushing and the slow-noise path of the
        phase-noise estimate, so it is to be measured first (the carrier's sensitivity
        to the amplitude and the tail current) before a lever is chosen.
      - keying_settle at every corner (11.5 ns of 15 in the clean-clone CI run of
-       0ee581e). The sensitivities are not measured yet, and the item is listed in
-       ``signoff/pending``.
+       0ee581e, extracted core, tail and bank). The sensitivities are not measured
+       yet.
    * - M2
      - The first output pulses after the enable edge are 34 to 35 % of the period
        (ss_cold and ff_cold), and a re-enable or a disable while KEY toggles gives
-       pulses of 29 to 38 %.
+       pulses of 29 to 38 % (reruns of the tran bench and two decks outside CI in the
+       review of 0a8caf9, extracted core, tail and bank).
      - Minor
      - None yet. No row binds pulses outside the keying pattern.
-     - Nothing yet; listed in ``signoff/pending``.
+     - Nothing yet.
    * - M3
      - The faults run their corners one after another, and bank_mim_width reran
-       range_ratio at about 60 s a corner, 240 s of CI's wall time that more cores
-       do not shorten.
+       range_ratio at about 60 s a corner, 240 s of CI's wall time in the clean-clone
+       CI run of 0834338 that more cores do not shorten.
      - Minor
      - The bank's own configuration holds the small-signal capacitance step across the
        tank to 130 to 250 fF (bank_step), derived from the range ratio's window, and

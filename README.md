@@ -125,8 +125,7 @@ bank fault was caught by rerunning range_ratio at each corner in turn, 240 s tha
 cores do not shorten. It is now caught by the bank's own capacitance step (bank_step,
 2 s). signoff starts the benches in the order of their first rows, so the keying
 runs, the longest of all, started last, at 887 s in the clean-clone CI run of
-9edc533, and held
-the run to 1403 s. Their rows now come ahead of the other project rows, the keying
+9edc533, and held the rows to 1403 s. Their rows now come ahead of the other project rows, the keying
 runs start at 633 s, and the short duty runs fill the cores at the end. The tran
 runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to 200 ns, and
 push and ratio from 150 to 100 ns a run. A larger max time step was tried on ratio,
