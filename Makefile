@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/fantail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := fantail_core fantail_tail fantail_bank
+DRAWN := fantail_core fantail_tail fantail_bank fantail_buf fantail_keep fantail_ctrl
 CROSSINGS := bench/crossings.toml
 SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
@@ -51,9 +51,10 @@ signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the drawn cells, their Magic netlists, and those netlists with parallel fingers merged,
-# which the whole-circuit benches simulate
+# which the whole-circuit benches simulate; the control's layout is the stock flow's GDS
 layout:
 	mkdir -p build/gds build/magic build/merged
+	sh flow/run.sh build/flow
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 	for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml --to build/magic --out build/signoff/extract.$$cell || exit 1; \

@@ -314,3 +314,34 @@ because meas misses a crossing in the first step after its from time. Each edge 
 aims at the first octant of its direction not yet hit, and the deck reads the phase
 between the rising zero crossings around BANK_ON exactly as the bench's Python
 measurement does, starting each search a quarter period clear of a crossing.
+
+Control net extracted as ground
+-------------------------------
+The first extraction of the routed control kept BANK_ON high whatever KEY did. The
+flow's netlist names the XOR's output _0_, and the sign-off extraction strips the
+leading and trailing underscores from a schematic name, so that net came out as node
+0 and the NAND's input was grounded. LVS still matched. The control's SPICE netlist
+now gives every inner net that starts with an underscore a leading n (n_0_), and the
+control's own bench checks BANK_ON's level in each input state. This is a fault of
+the sign-off tool, which the project does not change; it is recorded here because no
+row fails under it any more.
+
+Filler cells slowed the control's transient
+-------------------------------------------
+Each of the 881 filler cells of the routed control holds dummy poly and active that
+connect to nothing. The extraction ties each such net to ground through 1e15 ohm,
+and a 30 ns transient of the control with its loads had not ended after eleven
+minutes. With the fix below it takes 14 s. The control's bench sets rshunt=1e12, which draws 1 pA at 1 V from
+each node. For the whole-circuit benches, python3 -m fantail.merge folds every net
+that touches only capacitors into the nets around it by eliminating it from the
+capacitance matrix, which keeps the capacitance between the remaining nets exact.
+The same step folds five such nets of the bank and one of the tail.
+
+Bias resistor segments too close
+--------------------------------
+The buffer's 60 µm bias resistors are drawn as four straight 15 µm rhigh segments
+in series, which the PCell links at alternate ends. At a segment pitch of 1.0 µm the
+sign-off DRC of the first layout found 78 spacing errors between the segments' own
+implant, EXTBlock and SalBlock shapes (pSD.b, EXTB.b, EXTB.c and Sal.b), because
+each segment carries a SalBlock 0.9 µm wide and the rule asks 0.42 µm between them.
+The pitch was raised to 1.4 µm, which widens the cell by 2.4 µm.

@@ -336,6 +336,8 @@ def source_text(row, extracted, schematic):
         return SOURCES[row.bench]
     if not extracted:
         return "schematic"
+    if not schematic:
+        return "extracted, every block"
     return "extracted " + block_names(extracted)
 
 
@@ -390,7 +392,9 @@ def results_text(config, entries, run_name, run_dir, extracted, schematic, plots
         lines.append(f".. |{row.name}| replace:: {text}")
     lines += ["", "Results", "-------", ""]
 
-    if extracted:
+    if extracted and not schematic:
+        netlists = "from the extracted layouts of every block, and the column \"from\" says so"
+    elif extracted:
         netlists = (f"with the extracted layouts of the {block_names(extracted)} and the schematics of the "
                     f"{block_names(schematic)}, and the column \"from\" names the extracted blocks")
     else:
@@ -703,7 +707,8 @@ def build(options):
     waveform = rerun_startup(options.run_dir, startup_case.folder, options.work_dir, options.timeout)
     figures["datasheet_startup.png"] = startup_plot(*waveform, describe(startup_case), run_name)
 
-    source = f"extracted {block_names(extracted)}" if extracted else "schematic"
+    source = "extracted, every block" if extracted and not schematic else (
+        f"extracted {block_names(extracted)}" if extracted else "schematic")
     plots = [
         ("datasheet_startup.png",
          f"Differential tank voltage and its envelope after the EN edge at {describe(startup_case)}, "

@@ -155,8 +155,12 @@ class Parser:
         return {"cell": cell, "name": name, "pins": pins, "line": line}
 
 
-def spice_name(name, used):
+def spice_name(name, used, net=False):
     safe = SAFE.sub("_", name)
+    # Yosys names inner nets _0_, _1_ and so on, and the sign-off extraction of the routed
+    # control turned _0_ into node 0, the ground, so such nets get a leading n.
+    if net and safe.startswith("_"):
+        safe = "n" + safe
     if used.get(safe, name) != name:
         raise ValueError(f"{name} and {used[safe]} both become {safe} in SPICE")
     used[safe] = name
@@ -196,7 +200,7 @@ def convert(verilog, cells, source, ports=None):
                 net = instance["pins"][pin]
                 if net not in declared and net not in POWER:
                     raise ValueError(f"line {instance['line']}: net {net} is not declared")
-                fields.append(spice_name(net, nets))
+                fields.append(spice_name(net, nets, net=True))
             elif pin in POWER:
                 fields.append(pin)
             else:

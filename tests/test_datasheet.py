@@ -101,6 +101,20 @@ def test_source_names_extracted_and_schematic_blocks():
     assert "column \"from\" names the extracted blocks" in paragraph
 
 
+def test_source_says_every_block_when_none_is_schematic(tmp_path):
+    run = tmp_path / "run"
+    (run / "netlists").mkdir(parents=True)
+    (run / "spec").mkdir()
+    (run / "spec" / "values.csv").write_text((RUN / "spec" / "values.csv").read_text())
+    for cell in config().cells:
+        (run / "netlists" / f"{cell}.spice").write_text("* extracted\n")
+    text = results(run)
+    assert table_row(text, "startup_time")[5] == "extracted, every block"
+    paragraph = " ".join(text.split())
+    assert "from the extracted layouts of every block" in paragraph
+    assert "schematics of the" not in paragraph
+
+
 def test_missing_values_fail_and_name_the_command(tmp_path, capsys):
     code = datasheet.main(["--run-dir", str(tmp_path), "--run", RUN_NAME, "--config",
                            str(CASES / "fantail.toml"), "--root", str(CASES), "--doc-dir", str(tmp_path / "doc")])

@@ -1,6 +1,6 @@
 import pytest
 
-from fantail.merge import main, merge, value
+from fantail.merge import fold_floating, main, merge, value
 
 NETLIST = """* fantail_core, extracted by Magic
 .subckt fantail_core TAIL LP LN VSS
@@ -62,6 +62,72 @@ def test_garbled_netlists_fail():
         merge(["X0 A B C D sg13_lv_nmos w=1u\n", "+ l=0.13u\n"])
     with pytest.raises(ValueError, match="single finger"):
         merge(["X0 A B C D sg13_lv_nmos w=1u l=0.13u ng=2\n"])
+
+
+def folded(text):
+    lines, count = fold_floating(text.splitlines(keepends=True))
+    caps = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("C"):
+            caps[tuple(sorted(fields[1:3]))] = value(fields[3])
+    return lines, count, caps
+
+
+def test_floating_net_becomes_series_capacitance():
+    lines, count, caps = folded(""".subckt cell A B
+Cw0 A fill 2e-15
+Cw1 fill B 6e-15
+Cw2 A B 1e-15
+Rfloat0 fill 0 1e15
+.ends
+""")
+    assert count == 1
+    assert not any("fill" in line for line in lines)
+    assert caps[("A", "B")] == pytest.approx(1e-15)
+    fold = [line for line in lines if line.startswith("Cfold")]
+    assert len(fold) == 1 and value(fold[0].split()[3]) == pytest.approx(1.5e-15)
+
+
+def test_floating_chain_and_star_fold_exactly():
+    lines, count, caps = folded(""".subckt cell A B C
+Cw0 A one 3e-15
+Cw1 one two 3e-15
+Cw2 two B 3e-15
+Cw3 two C 3e-15
+Rfloat0 one 0 1e15
+Rfloat1 two 0 1e15
+.ends
+""")
+    assert count == 2
+    # node two sees 1.5 fF through one to A, and 3 fF to each of B and C
+    total = 1 / (1 / 3e-15 + 1 / 3e-15)
+    share = total + 6e-15
+    assert caps[("A", "B")] == pytest.approx(total * 3e-15 / share)
+    assert caps[("B", "C")] == pytest.approx(3e-15 * 3e-15 / share)
+    assert caps[("A", "C")] == pytest.approx(caps[("A", "B")])
+
+
+def test_nets_with_devices_ports_or_resistors_stay():
+    text = """.subckt cell A B
+X0 A gate B B sg13_lv_nmos w=1u l=0.13u
+Cw0 gate B 1e-15
+Cw1 A mid 1e-15
+Cw2 mid 0 1e-15
+Rsub mid 0 1m
+Cw3 A B 1e-15
+.ends
+"""
+    lines, count, _ = folded(text)
+    assert count == 0
+    assert lines == text.splitlines(keepends=True)
+
+
+def test_garbled_elements_fail():
+    with pytest.raises(ValueError, match="not a number"):
+        fold_floating(["Cw0 A B 1x\n"])
+    with pytest.raises(ValueError, match="unreadable element"):
+        fold_floating(["Cw0 A B 1e-15 extra\n"])
 
 
 def test_command(tmp_path):

@@ -41,6 +41,13 @@ def test_kit_pin_order_not_connection_order(cells):
     assert "dropped" not in text
 
 
+def test_inner_net_of_underscores_gets_a_letter(cells):
+    body = "wire _0_;\n sg13g2_inv_1 i0 (.A(A), .Y(_0_));\n sg13g2_inv_1 i1 (.A(_0_), .Y(Y));"
+    lines = convert(inverter(body), cells, "x.v")[0].splitlines()
+    assert "xi0 n_0_ A VDD VSS sg13g2_inv_1" in lines
+    assert "xi1 Y n_0_ VDD VSS sg13g2_inv_1" in lines
+
+
 def test_garbled_netlist_fails(cells):
     with pytest.raises(ValueError, match="line 7"):
         convert((CASES / "netlist_garbled.v").read_text(), cells, "netlist_garbled.v")
