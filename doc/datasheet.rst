@@ -38,10 +38,10 @@ Block diagram
      - Netlist
    * - fantail_ctrl
      - ENB and a buffered EN (ENO) from EN, and BANK_ON, the NAND of EN and RANGE XOR KEY
-     - kit cells, the stock OpenROAD flow's netlist of the RTL
+     - kit cells, the stock OpenROAD flow's layout of the RTL, extracted
    * - fantail_keep
      - weak pull-downs that hold an undriven EN, RANGE or KEY low
-     - schematic
+     - drawn, extracted
    * - fantail_tail
      - PMOS mirror 1:25 from IREF with an rppd filter on the mirror gate, whose ends
        are pulled to VDD while EN is low
@@ -58,7 +58,7 @@ Block diagram
    * - fantail_buf
      - per side a coupling MIM, an inverter self-biased through rhigh, an inverter and a
        NOR with ENB, and a weak keeper between the sides
-     - schematic
+     - drawn, extracted
    * - coil
      - stacked multi-spiral inductor, off-core, modelled as a lumped pi-model
      - testbench fixture
@@ -98,6 +98,47 @@ Pins
      - CMOS outputs
      - Complementary carrier, OUTP high while V(LP) > V(LN). Each drives one class-E
        inverter input.
+
+Layout
+------
+
+Every block is drawn, and every figure of the results is simulated on the six blocks'
+extracted netlists. The analog cells are placed from the kit's PCells by one KLayout
+script each (`layout/`), and the control is the stock OpenROAD flow's final layout of
+its RTL. The routes between the blocks are still estimated loads in
+`spice/fantail.sp` (LP and LN 8 fF each and 2 fF across, TAIL 0.5 Ω and 5 fF, ENO and
+ENB 8 fF each). Sizes are the bounding boxes of the GDS that `make layout` writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Cell
+     - Size
+     - Arrangement
+   * - fantail_core
+     - 19.96 × 19.76 µm
+     - each pair in common centroid with dummies, the PMOS pair in its own n-well
+   * - fantail_tail
+     - 45.12 × 11.1 µm
+     - one strip of 52 fingers interdigitated around the reference, the filter above
+   * - fantail_bank
+     - 50.4 × 28.52 µm
+     - MIMs and switch mirrored about the tank axis, bias and gate driver below
+   * - fantail_buf
+     - 28.4 × 24.63 µm
+     - the two chains mirrored about the cell's axis, the keeper on the axis, each
+       bias resistor four 15 µm rhigh segments in series
+   * - fantail_keep
+     - 35.32 × 3.73 µm
+     - three keepers side by side, each three 10 µm devices under one gate plate
+   * - fantail_ctrl
+     - 93.12 × 94.5 µm
+     - nine kit cells in a core of 57.6 × 56.7 µm, filled with filler cells
+
+The control's size is set by the platform's power ring, which needs 17.5 µm of
+margin around the core, and by the TopMetal straps, which need a core of about 54 µm
+each way. Its nine cells take under 100 µm².
 
 Operating conditions
 --------------------

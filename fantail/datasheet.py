@@ -331,13 +331,20 @@ def block_names(cells):
     return f"{', '.join(names[:-1])} and {names[-1]}" if len(names) > 1 else "".join(names)
 
 
+def layout_caption(cell):
+    if cell == "fantail_ctrl":
+        return ("The control, the stock OpenROAD flow's final layout of rtl/fantail_ctrl.sv with its "
+                "power ring and filler cells, rendered by layout/fantail_ctrl.py.")
+    return f"The drawn {block_names([cell])}, rendered by layout/{cell}.py."
+
+
 def source_text(row, extracted, schematic):
     if row.bench in SOURCES:
         return SOURCES[row.bench]
     if not extracted:
         return "schematic"
     if not schematic:
-        return "extracted, every block"
+        return "every block extracted"
     return "extracted " + block_names(extracted)
 
 
@@ -407,6 +414,9 @@ def results_text(config, entries, run_name, run_dir, extracted, schematic, plots
     if extracted and schematic:
         paragraph += ("signoff's netlist column reads \"schematic\" for these rows because part of the "
                       "circuit is schematic. ")
+    elif extracted:
+        paragraph += ("signoff's netlist column still reads \"schematic\" for these rows, because the "
+                      "benches' class-E load (sg13g2_inv_8) is a kit cell simulated from the kit's netlist. ")
     paragraph += ("The rows of the model come from the Python model, whose phase noise is an estimate "
                   "from .noise, and the logic rows from the RTL and its routed netlist.")
     lines += textwrap.wrap(paragraph, 88) + [""]
@@ -686,9 +696,10 @@ def build(options):
     entries = read_values(values, config.corners)
     check_units(config, entries)
     extracted, schematic = netlist_sources(options.run_dir, config.cells)
-    core = options.doc_dir / "fantail_core.png"
-    if not core.is_file():
-        raise DatasheetError(f"{core} is missing; make layout draws it")
+    for cell in extracted:
+        picture = options.doc_dir / f"{cell}.png"
+        if not picture.is_file():
+            raise DatasheetError(f"{picture} is missing; make layout draws it")
 
     figures = {
         "datasheet_margin.png": margin_plot(config, entries, run_name),
@@ -707,7 +718,7 @@ def build(options):
     waveform = rerun_startup(options.run_dir, startup_case.folder, options.work_dir, options.timeout)
     figures["datasheet_startup.png"] = startup_plot(*waveform, describe(startup_case), run_name)
 
-    source = "extracted, every block" if extracted and not schematic else (
+    source = "every block extracted" if extracted and not schematic else (
         f"extracted {block_names(extracted)}" if extracted else "schematic")
     plots = [
         ("datasheet_startup.png",
@@ -736,7 +747,7 @@ def build(options):
                       f"(keying bench, {source}, {run_name})."))
     else:
         print(f"datasheet: {options.run_dir} has no spec/keying, so no keying plot is made", file=sys.stderr)
-    plots.append(("fantail_core.png", "The drawn core, rendered by layout/fantail_core.py."))
+    plots += [(f"{cell}.png", layout_caption(cell)) for cell in extracted]
     text = results_text(config, entries, run_name, options.run_dir, extracted, schematic, plots)
 
     options.doc_dir.mkdir(parents=True, exist_ok=True)

@@ -109,7 +109,7 @@ def test_source_says_every_block_when_none_is_schematic(tmp_path):
     for cell in config().cells:
         (run / "netlists" / f"{cell}.spice").write_text("* extracted\n")
     text = results(run)
-    assert table_row(text, "startup_time")[5] == "extracted, every block"
+    assert table_row(text, "startup_time")[5] == "every block extracted"
     paragraph = " ".join(text.split())
     assert "from the extracted layouts of every block" in paragraph
     assert "schematics of the" not in paragraph

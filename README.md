@@ -31,31 +31,36 @@ bank at 20 Mbit/s for backward telemetry, selecting the other range while it is 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 0ee581e on 2026-12-23 (`.ci/run`,
+Figures from the clean-clone CI run of commit d5a3001 on 2026-12-23 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
-clone). It gave SIGNOFF PASS for the whole circuit and for each drawn cell, and took
-20.1 minutes on 8 cores, of which the whole circuit's rows took 1166 s (see "CI time"
-below). Every row gave the same figure as in the run of 0834338, from which the
-datasheet's table and plots were made. The core, the tail and the
-bank are drawn (`layout/`) and every bench of the whole circuit simulates their
-extracted netlists, with the parallel fingers of each transistor merged into one
-multiplied device. The buffer and the pin keepers stay schematics by the plan, and
-the control is the stock OpenROAD flow's netlist of its RTL, so signoff labels each
-row "met on the schematic". The column "from" says which. The datasheet
-(`doc/datasheet.rst`) holds the same run's full table and plots.
+clone). It gave SIGNOFF PASS for the whole circuit and for each of the six cells, and
+took 23.8 minutes on 8 cores, of which the whole circuit's rows took 1272 s (see "CI
+time" below). Every block is drawn (`layout/`), the control as the stock OpenROAD
+flow's final layout of its RTL, and every bench of the whole circuit simulates the six
+blocks' extracted netlists, with the parallel fingers of each transistor merged into
+one multiplied device. The routes between the blocks are still the estimated loads in
+`spice/fantail.sp`. signoff still labels the transistor rows "met on the schematic",
+because the benches' class-E load, the kit's sg13g2_inv_8, is simulated from the kit's
+netlist with no layout. The datasheet (`doc/datasheet.rst`) holds the same run's full
+table and plots.
+
+Against the run of 0ee581e, in which the buffer, the keepers and the control were
+schematics, the carrier moved by -0.05 % in both cases and the range ratio by
+-0.0001, so the fixed MIM and the switched MIMs were not trimmed again. The ratio's
+spread of 1.120 to 1.177 is still centred on 1.15 within 0.002.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.87 | ss_hot, 31 nH, range 0, mismatch sample 45 of 100 | extracted core, tail, bank | met |
-| startup_time | at most 500 ns | 38.6 ns | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
-| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted core, tail, bank | met |
-| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.177) | ff_cold, 38 nH | extracted core, tail, bank | met |
-| supply_pushing | at most 3 % | 2.37 % | ss_cold, 38 nH, range 1 | extracted core, tail, bank | met |
-| supply_power | at most 1.2 mW | 0.959 mW | tt, 31 nH, range 1 | extracted core, tail, bank | met |
-| model_frequency | within ±2 % | +0.63 % (least -0.33 %) | ss_hot, 38 nH, range 1 | model, against extracted core, tail, bank | met |
+| startup_margin | at least 1.5 | 2.87 | ss_hot, 31 nH, range 0, mismatch sample 45 of 100 | every block extracted | met |
+| startup_time | at most 500 ns | 38.6 ns | ss_hot, 31 nH, range 0 | every block extracted | met |
+| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | every block extracted | met |
+| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.177) | ff_cold, 38 nH | every block extracted | met |
+| supply_pushing | at most 3 % | 2.36 % | ss_cold, 38 nH, range 1 | every block extracted | met |
+| supply_power | at most 1.2 mW | 0.963 mW | tt, 31 nH, range 1 | every block extracted | met |
+| model_frequency | within ±2 % | +0.59 % (least -0.28 %) | ss_hot, 38 nH, range 1 | model, against extracted blocks | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +1.49 % (38 nH: -0.29 %) | tt, 31 nH | extracted core, tail, bank | met |
-| output_duty | 45 to 55 % | 52.4 % | ss_hot, 38 nH, range 1 | extracted core, tail, bank | met |
+| carrier_frequency | within ±3 % | +1.44 % (38 nH: -0.34 %) | tt, 31 nH | every block extracted | met |
+| output_duty | 45 to 55 % | 52.4 % | ss_hot, 31 nH, range 1 | every block extracted | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
 | logic_setup_slack | at least 0 ns | 5.184 ns | slow library, BANK_ON | routed netlist | met |
@@ -65,75 +70,92 @@ The phase-noise estimate misses the stretch goal by up to 2.7 dB. It takes the n
 factor from the core's operating point (6.2 to 9.1 dB against the plan's 5 dB) and
 the devices' flicker corner near 4 MHz as the 1/f³ corner, so it is a rough and
 pessimistic figure (`doc/model.rst`). In a scratch run of the model
-bench at tt, 38 nH, range 0 on a copy with tail_mirror_units planted, the model's
+bench at tt, 38 nH, range 0 on a copy with tail_mirror_units planted (at 0834338, with
+the core, tail and bank extracted), the model's
 amplitude fell from 790 to 589 mV, its carrier rose from 0.997 to 1.048 GHz and its
 phase noise at 1 MHz rose from -109.7 to -109.0 dBc/Hz, with the model still within
 0.1 % of the transistors.
 
 The project adds rows of its own in `signoff/fantail.toml`, all on the same
-circuit.
+circuit and run.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | idle_current | at most 1 µA at tt | 0.018 µA | tt, KEY low and high | met |
 | power_up_current | at most 1 µA at tt | 0.019 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
-| switch_voltage | at most 1.5 V | 1.432 V | ff_cold, 38 nH, range 1 | met |
+| switch_voltage | at most 1.5 V | 1.431 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 105.2 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -2.4 % | ff_cold, 38 nH, range 0 | met |
-| output_duty_n | 45 to 55 % | 52.5 % | ss_hot, 31 nH, range 1 | met |
+| output_high (peak) | at least 90 % of VDD | 103.6 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -2.0 % | ss_hot, 31 nH, range 1 | met |
+| output_duty_n | 45 to 55 % | 52.35 % | ss_hot, 38 nH, range 1 | met |
 | tail_settle | at most 100 ns from EN | 33.8 ns | ss_cold | met |
-| buffer_bias_settle | at most 100 ns from EN | 38.2 ns | ss_cold, 38 nH | met |
-| buffer_bias_margin | at least 60 degrees | 98.9 | ss_cold | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.25 to 53.35 % | ff_cold and ss_hot, 31 nH | met |
-| asymmetric_startup_time | at most 500 ns | 38.4 ns | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +1.51 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.94 to 51.29 % | ss_cold, 38 nH, seed coil's shunts | met |
+| buffer_bias_settle | at most 100 ns from EN | 37.9 ns | ss_cold, 38 nH | met |
+| buffer_bias_margin | at least 60 degrees | 86.9 | ss_cold, 31 nH, range 0 | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.17 to 53.41 % | ss_cold and ss_hot, 31 nH | met |
+| asymmetric_startup_time | at most 500 ns | 38.5 ns | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_amplitude | at least 300 mV | 687 mV | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.46 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.85 to 51.22 % | ss_cold, 38 nH, seed coil's shunts | met |
 
 The keying rows, also the project's own, hold at every corner with both coils and
 RANGE low, and at tt with 38 nH and RANGE high, over a pattern of 18 symbols whose
-edges put BANK_ON in each carrier octant for openings and closings apart, on the
-extracted core, tail and bank with the other blocks as schematics, in the same CI
-run.
+edges put BANK_ON in each carrier octant for openings and closings apart, on every
+block extracted, in the same CI run.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | keying_bit_errors | at most 0 | 0 | every case | met |
 | keying_settle | at most 15 ns | 11.5 ns | ss_cold, 38 nH | met |
-| keying_min_pulse | at least 40 % | 44.4 % | ss_cold, 31 nH | met |
+| keying_min_pulse | at least 40 % | 44.5 % | ss_cold, 31 nH | met |
 | keying_switch_node | at least -0.3 V | -0.057 V | ff_cold, 38 nH | met |
-| keying_switch_voltage | at most 1.5 V | 1.416 V | ff_cold, 38 nH | met |
-| keying_amplitude | at least 300 mV | 578 mV | ss_cold, 31 nH | met |
-| keying_power | at most 1.2 mW at tt | 0.945 mW | tt, 31 nH | met |
+| keying_switch_voltage | at most 1.5 V | 1.417 V | ff_cold, 38 nH | met |
+| keying_amplitude | at least 300 mV | 576 mV | ss_cold, 31 nH | met |
+| keying_power | at most 1.2 mW at tt | 0.950 mW | tt, 31 nH | met |
 
 The planted faults were caught in the same run: ctrl_bank_hold gave 126 failures in
-logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. The bank's
-and the tail's faults are caught in their own configurations (below).
+logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. Each
+cell's faults are caught in its own configuration (below).
 
 ### CI time
 
-Single-thread time by bench in the run of 0ee581e, from each run folder's file times:
-keying 2182 s (9 runs, up to 303 s), tran 1519 s (20), push 1530 s (16), duty
-1226 s (60), model 1055 s (16), margin 872 s (800), ratio 539 s (8), flow 44 s, the
-rest under 10 s, 8,990 s in all. That fills 8 cores for about 1,120 s, and the rows
-took 1166 s.
+The clean-clone CI run of d5a3001 took 1428 s (23.8 minutes) on 8 cores: the tests
+and `make layout` 65 s (45 s of it the control's flow), the whole circuit's rows
+1272 s, and the six cells' configurations 89 s. Single-thread time by bench,
+from each run folder's file times: keying 2309 s (9 runs, up to 336 s), push 1697 s
+(16), tran 1635 s (20), duty 1485 s (60), model 1066 s (16), margin 918 s (800),
+ratio 587 s (8), flow 48 s, the rest under 15 s, 9,770 s for the whole circuit, and
+55 s for the buffer's bench and 51 s for the control's, about 9,880 s in all against
+the budget of 10,000 s.
 
-Two changes brought CI from 26.4 minutes (the run of 0834338) to 20.1. The planted
-bank fault was caught by rerunning range_ratio at each corner in turn, 240 s that more
-cores do not shorten. It is now caught by the bank's own capacitance step (bank_step,
-2 s). signoff starts the benches in the order of their first rows, so the keying
-runs, the longest of all, started last, at 887 s in the clean-clone CI run of
-9edc533, and held the rows to 1403 s. Their rows now come ahead of the other project rows, the keying
-runs start at 633 s, and the short duty runs fill the cores at the end. The tran
-runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to 200 ns, and
-push and ratio from 150 to 100 ns a run. A larger max time step was tried on ratio,
-push and keying, and moved the carrier by 0.17 % and push_pct by 0.06, so the steps
-stay.
+That is 780 s more than in the run of 0ee581e (8,990 s), in which the buffer, the
+keepers and the control were schematics. Every bench of the whole circuit grew, by
+1 % (model) to 21 % (duty). The extracted buffer and control are the only change to
+the netlists, and which of the two costs more was not measured. Earlier runs of the
+same work differed by about 8 % (9,753 s for 9edc533), so the room left is small.
 
-Each drawn cell has its own configuration with DRC, LVS and a row on the cell alone
-(two for the bank).
+The control's own transient first had not finished after eleven minutes at tt. Its 881 filler cells
+each hold dummy poly and active that connect to nothing, and the extraction ties each
+such net to ground through 1e15 ohm. The finger merge now folds those nets into their
+neighbours' capacitance, and the control's own bench sets rshunt=1e12 (Design
+failures, "Filler cells slowed the control's transient").
+
+Two earlier changes brought CI from 26.4 minutes (the run of 0834338) to 20.1 (the run
+of 0ee581e). The planted bank fault was caught by rerunning range_ratio at each corner
+in turn, 240 s that more cores do not shorten. It is now caught by the bank's own
+capacitance step (bank_step, 2 s). signoff starts the benches in the order of their
+first rows, so the keying runs, the longest of all, started last, at 887 s in the
+clean-clone CI run of 9edc533, and held the rows to 1403 s. Their rows now come ahead
+of the other project rows, and the short duty runs fill the cores at the end. The
+tran runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to 200 ns,
+and push and ratio from 150 to 100 ns a run. A larger max time step was tried on
+ratio, push and keying, and moved the carrier by 0.17 % and push_pct by 0.06, so the
+steps stay.
+
+### Cells
+
+Each of the six cells has its own configuration with DRC, LVS and rows on the cell
+alone. The figures are from the clean-clone CI run of d5a3001, on the extracted cells.
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
@@ -141,18 +163,47 @@ Each drawn cell has its own configuration with DRC, LVS and a row on the cell al
 | fantail_tail | 45.12 × 11.1 µm | tail_current | 420 to 580 µA | 457 to 540 µA |
 | fantail_bank | 50.4 × 28.52 µm | bank_on_loss | at most 65 µS | 58.5 µS at ss_hot |
 | | | bank_step | 130 to 250 fF | 168.4 fF at ff_cold to 208.6 fF at ss_cold |
+| fantail_buf | 28.4 × 24.63 µm | buffer_duty_low, _high | 45 to 55 % | 49.83 % at ff_cold to 50.69 % at ss_hot |
+| | | buffer_load | at most 40 µS | 20.3 µS at ss_cold |
+| fantail_keep | 35.32 × 3.73 µm | keep_pin_max | at most 2 µA | 1.36 µA at ff_cold |
+| | | keep_pin_min | at least 10 nA | 268 nA at ss_hot |
+| fantail_ctrl | 93.12 × 94.5 µm | ctrl_delay | at most 1 ns | 0.52 ns at ss_cold |
+| | | ctrl_levels | 0 errors | 0 |
+
+The buffer's bench drives LP and LN with a 1 GHz sine of 300 mV differential peak,
+the smallest amplitude that the specification allows, through 515 Ω a side (half the
+31 nH tank's parallel loss) into the class-E loads, and reads its load across the
+tank from an AC run. The keepers' bench holds each pin at VDD through 1 kΩ, and at
+0.3 V. The control's bench drives EN, RANGE and KEY through 1 kΩ with 100 ps edges
+through eight input states, with the tail, bank, buffer and keepers as its loads,
+and checks ENO, ENB and BANK_ON in each state. The control's die is set by the
+platform's power ring, which needs 17.5 µm of margin, and its TopMetal straps, which
+need a core of about 54 µm each way.
+
+The layouts, as `make layout` renders them:
+
+| core | tail | bank |
+|---|---|---|
+| ![core](doc/fantail_core.png) | ![tail](doc/fantail_tail.png) | ![bank](doc/fantail_bank.png) |
+
+| buffer | pin keepers | control |
+|---|---|---|
+| ![buffer](doc/fantail_buf.png) | ![pin keepers](doc/fantail_keep.png) | ![control](doc/fantail_ctrl.png) |
 
 In the same run each cell's planted fault was caught there: core_well_tap (the PMOS
 pair's well left without its tie to TAIL) by LVS, tail_mirror_units with a tail
-current of 274 to 324 µA, and bank_mim_width (the switched MIMs drawn and netlisted
-with 11.6 µm sides) with a step of 75.1 to 94.3 fF.
+current of 274 to 324 µA, bank_mim_width (the switched MIMs drawn and netlisted with
+11.6 µm sides) with a step of 75.1 to 94.3 fF, buf_keeper_via (the Via2 to one keeper
+gate left out of the buffer's layout) by LVS, and buf_bias_short (the bias resistors
+drawn and netlisted 6 µm long instead of 60 µm) with a buffer load of 52.6 to
+71.3 µS. The keepers and the control have no fault of their own.
 
 The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
 seed, because the symmetric deck otherwise starts from round-off before the tail
 reaches 90 % (Design failures, "Round-off starts the tank before the seed"). Its
 pre-seed check reads the 10 ns before the seed, and the kick of the enable edge is
 printed apart as edge_kick_mv. With the seed coil's unequal shunt capacitances the
-same CI run gave 0.29 mV at the edge and 0.0065 mV before the seed at tt. The
+same CI run gave 0.27 mV at the edge and 0.0058 mV before the seed at tt. The
 crossings of the ranges beyond the locked corners are recorded in
 `doc/crossings.rst`, where `make crossings` on the extracted core, tail and bank
 spread the carrier from -4.1 % to +5.5 %.
@@ -164,9 +215,12 @@ spread the carrier from -4.1 % to +5.5 %.
 
 `make check` is the test command that CI runs (`.ci/run`): the pytest tests, `make
 layout`, then `signoff run` on every configuration in `signoff/`. `make layout`
-draws the core, tail and bank into `build/gds`, renders `doc/fantail_*.png`
-(generated files, made by the layout scripts), extracts each cell with `signoff
-extract` into `build/magic`, and merges parallel fingers into `build/merged`
+takes the control through the stock OpenROAD flow into `build/flow` (`flow/run.sh`,
+which fails if `spice/fantail_ctrl.sp` is not that run's netlist), draws the core,
+tail, bank, buffer and pin keepers and copies the control's final GDS into
+`build/gds`, renders `doc/fantail_*.png` (generated files, made by the layout
+scripts), extracts each cell with `signoff extract` into `build/magic`, and merges
+parallel fingers and folds the nets that touch only capacitors into `build/merged`
 (`python3 -m fantail.merge`). `make tables` writes the gm/ID tables under
 `build/tables` and prints the core's stack budget. Outside CI, `make startup` and
 `make mc` run the start-up transient at every corner and the margin over 100
@@ -214,10 +268,10 @@ and every open row and every part not built yet is listed with its reason in
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads of the routes between blocks; `fantail_ctrl.sp` is generated from the flow's netlist |
-| `layout/` | one KLayout script a drawn cell (core, tail, bank), placing the kit's PCells one at a time |
+| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, and one that copies and renders the control's layout from the flow |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
-| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail and bank for the drawn cells), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
+| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
 | `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the datasheet generator, and the gm/ID tables and their reader |
 | `signoff/` | the locked limits, the project's configurations (the whole circuit and each drawn cell) and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for their inputs and `tests/faults/` for planted faults |
