@@ -345,3 +345,13 @@ sign-off DRC of the first layout found 78 spacing errors between the segments' o
 implant, EXTBlock and SalBlock shapes (pSD.b, EXTB.b, EXTB.c and Sal.b), because
 each segment carries a SalBlock 0.9 µm wide and the rule asks 0.42 µm between them.
 The pitch was raised to 1.4 µm, which widens the cell by 2.4 µm.
+
+Two layout scripts at once broke the kit's PCells
+-------------------------------------------------
+In the clean-clone CI run of eb2869d the buffer's two planted faults were built at the
+same time, and one build stopped with via_stack_code.py not found, so buf_bias_short
+gave no catch and CI failed. The kit's PCell library writes each module it
+preprocesses to a fixed name in the temp folder and deletes it once loaded, so one
+script deleted the other's file. The run of d5a3001 had passed with the same files.
+Every layout script now sets a temp folder of its own before it loads the library and
+removes it at exit. Two runs of the buffer's configuration then caught both faults.
