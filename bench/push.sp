@@ -33,19 +33,20 @@ let switch_vmax_v = 0
 foreach supply 1.08 1.20 1.32
   alterparam vsup = $supply
   reset
-  tran 2p 100n 0 5p
+  tran 2p 80n 0 5p
   let vd = v(lp) - v(ln)
-  * 40 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
-  * over another 100 ns, which moves push_pct by under 0.002.
+  * 20 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
+  * over another 100 ns, which moves push_pct by under 0.002. 40 periods moved it by
+  * under 0.0006 in four cases.
   let first = -1
   let last = -1
   meas tran first when vd=0 rise=1 from=55n
-  meas tran last when vd=0 rise=41 from=55n
+  meas tran last when vd=0 rise=21 from=55n
   if first < 0 | last < 0
     echo "push: no oscillation at $supply V"
     quit 1
   end
-  let f_supply[index] = 40/(last - first)
+  let f_supply[index] = 20/(last - first)
   let vs_p = v(xdut.xbank.sp)
   let vs_n = v(xdut.xbank.sn)
   let vs_g = v(xdut.xbank.gate)

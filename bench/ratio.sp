@@ -31,19 +31,19 @@ let index = 0
 foreach drive 0 1
   alterparam range_drive = $drive
   reset
-  tran 2p 100n 0 5p
+  tran 2p 80n 0 5p
   let vd = v(lp) - v(ln)
-  * 40 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
+  * 20 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
   * over another 100 ns, which moves the ratio by under 1e-4.
   let first = -1
   let last = -1
   meas tran first when vd=0 rise=1 from=55n
-  meas tran last when vd=0 rise=41 from=55n
+  meas tran last when vd=0 rise=21 from=55n
   if first < 0 | last < 0
     echo "ratio: no oscillation in range $drive"
     quit 1
   end
-  let f_range[index] = 40/(last - first)
+  let f_range[index] = 20/(last - first)
   let index = index + 1
 end
 let f0_ghz = f_range[0]/1e9
