@@ -241,6 +241,9 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        placed ahead of the other project rows, the clean-clone CI run of 0ee581e took
        20.1 minutes, with single-thread times of keying 2182 s, tran 1519 s, push
        1530 s, duty 1226 s, model 1055 s, margin 872 s and ratio 539 s, 8,990 s in all.
+       With every block extracted the benches took 9,770 to 10,077 s in three runs, and
+       push and ratio were cut again to 20 periods in 80 ns, so the clean-clone CI run
+       of 81b017a took 22.1 minutes and 9,164 s for the whole circuit.
      - The CI run's own time, recorded in the README.
    * - M1
      - Keyed at ss_cold with 38 nH, the carrier overshoots to 1.207 GHz after an

@@ -31,10 +31,10 @@ bank at 20 Mbit/s for backward telemetry, selecting the other range while it is 
 
 ## Results
 
-Figures from the clean-clone CI run of commit d5a3001 on 2026-12-23 (`.ci/run`,
+Figures from the clean-clone CI run of commit 81b017a on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
 clone). It gave SIGNOFF PASS for the whole circuit and for each of the six cells, and
-took 23.8 minutes on 8 cores, of which the whole circuit's rows took 1272 s (see "CI
+took 22.1 minutes on 8 cores, of which the whole circuit's rows took 1192 s (see "CI
 time" below). Every block is drawn (`layout/`), the control as the stock OpenROAD
 flow's final layout of its RTL, and every bench of the whole circuit simulates the six
 blocks' extracted netlists, with the parallel fingers of each transistor merged into
@@ -119,43 +119,52 @@ cell's faults are caught in its own configuration (below).
 
 ### CI time
 
-The clean-clone CI run of d5a3001 took 1428 s (23.8 minutes) on 8 cores: the tests
-and `make layout` 65 s (45 s of it the control's flow), the whole circuit's rows
-1272 s, and the six cells' configurations 89 s. Single-thread time by bench,
-from each run folder's file times: keying 2309 s (9 runs, up to 336 s), push 1697 s
-(16), tran 1635 s (20), duty 1485 s (60), model 1066 s (16), margin 918 s (800),
-ratio 587 s (8), flow 48 s, the rest under 15 s, 9,770 s for the whole circuit, and
-55 s for the buffer's bench and 51 s for the control's, about 9,880 s in all against
-the budget of 10,000 s.
+The clean-clone CI run of 81b017a took 1327 s (22.1 minutes) on 8 cores: the tests
+and `make layout` 63 s (42 s of it the control's flow), the whole circuit's rows
+1192 s, and the six cells' configurations 71 s. Single-thread time by bench, from
+each run folder's file times: keying 2193 s (9 runs, up to 311 s), tran 1618 s (20),
+duty 1363 s (60), push 1247 s (16), margin 1175 s (800), model 1074 s (16), ratio
+424 s (8), flow 44 s, the rest under 15 s, 9,164 s for the whole circuit, and 49 s
+each for the buffer's and the control's benches, about 9,260 s in all against the
+budget of 10,000 s.
 
-That is 780 s more than in the run of 0ee581e (8,990 s), in which the buffer, the
-keepers and the control were schematics. Every bench of the whole circuit grew, by
-1 % (model) to 21 % (duty). The extracted buffer and control are the only change to
-the netlists, and which of the two costs more was not measured. Earlier runs of the
-same work differed by about 8 % (9,753 s for 9edc533), so the room left is small.
+With the buffer, the keepers and the control extracted, the same benches first took
+9,770 s, 9,974 s and 10,077 s in three clean-clone runs (d5a3001, eb2869d and
+259d0ac; during the second, two 15 s runs of the control's bench ran beside it),
+about 10,180 s in all with the cells' benches in the last. One duty run (ss_cold, 31
+nH, range 0, sample 7) took 21.4 s on the schematics of 0ee581e and 22.9 s extracted
+(mean of two scratch runs each, one after the other on an idle machine), so the
+extracted netlists cost about 7 %. The push and ratio runs measured 40 periods from
+55 ns in a 100 ns run. They now measure 20 periods in an 80 ns run, which moved
+supply_pushing by at most 0.0006 and the range ratio by at most 2e-5 at every case,
+and saved about 550 s against the run of 259d0ac. The duty runs were not cut,
+because their duty still moves by 0.1 % between 40 and 60 ns at ss_cold (scratch
+runs of six cases of the run of d5a3001, not kept). The margin bench's 800 short
+runs took 863 to 1175 s over these runs, with no change to them, so the single-
+thread total varies by several hundred seconds from run to run.
 
-The control's own transient first had not finished after eleven minutes at tt. Its 881 filler cells
-each hold dummy poly and active that connect to nothing, and the extraction ties each
-such net to ground through 1e15 ohm. The finger merge now folds those nets into their
-neighbours' capacitance, and the control's own bench sets rshunt=1e12 (Design
-failures, "Filler cells slowed the control's transient").
+The control's own transient first had not finished after eleven minutes at tt. Its
+881 filler cells each hold dummy poly and active that connect to nothing, and the
+extraction ties each such net to ground through 1e15 ohm. The finger merge now folds
+those nets into their neighbours' capacitance, and the control's own bench sets
+rshunt=1e12 (Design failures, "Filler cells slowed the control's transient").
 
-Two earlier changes brought CI from 26.4 minutes (the run of 0834338) to 20.1 (the run
-of 0ee581e). The planted bank fault was caught by rerunning range_ratio at each corner
-in turn, 240 s that more cores do not shorten. It is now caught by the bank's own
-capacitance step (bank_step, 2 s). signoff starts the benches in the order of their
-first rows, so the keying runs, the longest of all, started last, at 887 s in the
-clean-clone CI run of 9edc533, and held the rows to 1403 s. Their rows now come ahead
-of the other project rows, and the short duty runs fill the cores at the end. The
-tran runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to 200 ns,
-and push and ratio from 150 to 100 ns a run. A larger max time step was tried on
-ratio, push and keying, and moved the carrier by 0.17 % and push_pct by 0.06, so the
-steps stay.
+Two earlier changes brought CI from 26.4 minutes (the run of 0834338) to 20.1 (the
+run of 0ee581e). The planted bank fault was caught by rerunning range_ratio at each
+corner in turn, 240 s that more cores do not shorten. It is now caught by the bank's
+own capacitance step (bank_step, 2 s). signoff starts the benches in the order of
+their first rows, so the keying runs, the longest of all, started last, at 887 s in
+the clean-clone CI run of 9edc533, and held the rows to 1403 s. Their rows now come
+ahead of the other project rows, and the short duty runs fill the cores at the end.
+The tran runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to
+200 ns, and push and ratio from 150 to 100 ns a run (now 80 ns). A larger max time
+step was tried on ratio, push and keying, and moved the carrier by 0.17 % and
+push_pct by 0.06, so the steps stay.
 
 ### Cells
 
 Each of the six cells has its own configuration with DRC, LVS and rows on the cell
-alone. The figures are from the clean-clone CI run of d5a3001, on the extracted cells.
+alone. The figures are from the clean-clone CI run of 81b017a, on the extracted cells.
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
