@@ -331,7 +331,8 @@ Filler cells slowed the control's transient
 Each of the 881 filler cells of the routed control holds dummy poly and active that
 connect to nothing. The extraction ties each such net to ground through 1e15 ohm,
 and a 30 ns transient of the control with its loads had not ended after eleven
-minutes. With the fix below it takes 14 s. The control's bench sets rshunt=1e12, which draws 1 pA at 1 V from
+minutes at tt. With the fix below it takes 14 s (scratch runs of the control's bench
+on the extracted control of d5a3001). The control's bench sets rshunt=1e12, which draws 1 pA at 1 V from
 each node. For the whole-circuit benches, python3 -m fantail.merge folds every net
 that touches only capacitors into the nets around it by eliminating it from the
 capacitance matrix, which keeps the capacitance between the remaining nets exact.
@@ -353,5 +354,5 @@ same time, and one build stopped with via_stack_code.py not found, so buf_bias_s
 gave no catch and CI failed. The kit's PCell library writes each module it
 preprocesses to a fixed name in the temp folder and deletes it once loaded, so one
 script deleted the other's file. The run of d5a3001 had passed with the same files.
-Every layout script now sets a temp folder of its own before it loads the library and
-removes it at exit. Two runs of the buffer's configuration then caught both faults.
+layout/pcells.py, which every layout script imports to load the library, now gives
+each run a temp folder of its own and removes it at exit. Two runs of the buffer's configuration then caught both faults.

@@ -1,20 +1,7 @@
-import atexit
 import os
-import shutil
-import sys
-import tempfile
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-# The kit's PCell library writes each preprocessed module to a fixed name in the temp
-# folder and deletes it once loaded, so two scripts at once can delete each other's
-# files. Each run takes a temp folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="pcells_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import pya
+from pcells import kit
 
 CELL = "fantail_core"
 
@@ -197,7 +184,7 @@ layout.write(f"build/gds/{CELL}.gds")
 
 view = pya.LayoutView()
 view.load_layout(f"build/gds/{CELL}.gds")
-view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 bbox = top.dbbox()

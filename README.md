@@ -277,7 +277,7 @@ and every open row and every part not built yet is listed with its reason in
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads of the routes between blocks; `fantail_ctrl.sp` is generated from the flow's netlist |
-| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, and one that copies and renders the control's layout from the flow |
+| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, and one script that copies and renders the control's layout from the flow |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
 | `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
