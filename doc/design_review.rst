@@ -6,7 +6,7 @@ table keeps each finding that held, with the fix adopted and the test or run tha
 covers it today. Findings S1 and S2 come from a second reading of the plan, L1 to
 L5 from a review of the first whole circuit, read from its netlists and from
 waveforms rerun at the slow corners, L6 to L9 from a review of the signed-off
-circuit, K1, K2 and K4 from a review of the plan of the keying mode, and M1 to M3 from a
+circuit, K1 to K4 from a review of the plan of the keying mode, and M1 to M3 from a
 review of the keying mode as built. Where no test covers a finding yet, the table says so,
 and where a row of the specification is unmet, it is listed in ``signoff/pending``.
 
@@ -228,6 +228,18 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        (``fantail.keying``) fails the run if an octant is empty.
      - The keying bench at every case; ``tests/test_keying.py`` plants an empty octant
        for openings and for closings.
+   * - K3
+     - An extracted top would delete what the benches and the model read. The benches
+       read the tail current through rwire_tail and probe the bank's switch nodes,
+       BANK_ON and the buffer's nodes, and a flat extraction has no instance names.
+     - Serious
+     - Partly fixed. Each drawn cell labels the inner nets that the benches probe (the
+       bank's SP, SN and GATE, the buffer's in_p, in_n, first_p and first_n), so the
+       benches read them on the extracted cells. The top is not drawn yet, so the tail
+       probe and the model's wire loads still come from ``spice/fantail.sp``.
+     - buffer_bias_settle and buffer_bias_margin probe the buffer's nodes, and the
+       switch rows the bank's, on the extracted cells in the clean-clone CI run of
+       81b017a. No test covers an extracted top yet.
    * - K4
      - The keying bench adds about 2,000 s of single-thread time, and CI already took
        27.5 minutes of the 30 allowed.
@@ -274,3 +286,5 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        tank to 130 to 250 fF (bank_step), derived from the range ratio's window, and
        bank_mim_width is caught there.
      - bank_step at every corner; the fault bank_mim_width in the bank's configuration.
+       The buffer's two faults are aimed the same way, at its LVS and at buffer_load
+       (14 s for both in the clean-clone CI run of 81b017a).
