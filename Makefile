@@ -50,16 +50,22 @@ test:
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the drawn cells, their Magic netlists, and those netlists with parallel fingers merged,
-# which the whole-circuit benches simulate; the control's layout is the stock flow's GDS
+# the drawn cells and the top, their Magic netlists, and those netlists with parallel
+# fingers merged, which the benches simulate; the control's layout is the stock flow's
+# GDS, and the top's abstract is written from its GDS
 layout:
-	mkdir -p build/gds build/magic build/merged
+	mkdir -p build/gds build/magic build/merged build/lef
 	sh flow/run.sh build/flow
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+	$(KLAYOUT_PYTHON) layout/fantail.py
+	$(KLAYOUT_PYTHON) layout/abstract.py build/gds/fantail.gds build/lef/fantail.lef --schematic spice/fantail.sp \
+	  --direction IREF=INOUT,EN=INPUT,RANGE=INPUT,KEY=INPUT,LP=INOUT,LN=INOUT,OUTP=OUTPUT,OUTN=OUTPUT
 	for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml --to build/magic --out build/signoff/extract.$$cell || exit 1; \
 	  $(PYTHON) -m fantail.merge build/magic/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	signoff extract signoff/fantail_top.toml -D merged= --to build/magic --out build/signoff/extract.fantail
+	$(PYTHON) -m fantail.merge build/magic/fantail.spice build/merged/fantail.spice
 
 # the model bench at typical for both ranges and coils, then the model's longer records
 # (describing function, phase noise from 10 kHz to 10 MHz) for each case

@@ -27,10 +27,7 @@ itest_ref ref_b ref_a dc 0 ac 1
 .control
 set num_threads=1
 op
-let tail_ua = -1
-let tail_ua = abs(@r.xdut.rwire_tail[i])*1e6
-let tail_vsd_v = v(vdd) - v(xdut.tail_out)
-echo "tail_ua = $&tail_ua"
+let tail_vsd_v = v(vdd) - v(xdut.tail)
 echo "tail_vsd_v = $&tail_vsd_v"
 ac lin 1201 0.6e9 1.8e9
 let z_total = v(lp) - v(ln)

@@ -34,29 +34,31 @@ bquiet lp ln i = v(lp,ln) * 20m * (time < {t_seed-10p} ? 1 : (time < {t_seed} ? 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate) @r.xdut.rwire_tail[i] v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
+save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate) v(xdut.tail) v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
 
 * quiet run
+* The extracted top has no element to read the tail current through, so the seed waits
+* until the tail node is within 1 % of its settled level.
 tran 0.2n 200n
-let tail = abs(@r.xdut.rwire_tail[i])
+let tail = v(xdut.tail)
 let tail_final = -1
 meas tran tail_final avg tail from=160n to=200n
-if tail_final < 0
-  echo "tran: the tail current was not measured"
+if tail_final <= 0
+  echo "tran: the tail node was not measured"
   quit 1
 end
-let tail90 = 0.9*tail_final
+let tail99 = 0.99*tail_final
 let t_tail = -1
-meas tran t_tail when tail=tail90 rise=1
+meas tran t_tail when tail=tail99 rise=1
 if t_tail < 0
-  echo "tran: the tail never reached 90 %"
+  echo "tran: the tail node never settled"
   quit 1
 end
-let t_tail90_ns = (t_tail - 20n)*1e9
+let t_seed_ns = (t_tail - 20n)*1e9
 set seed_at = "$&t_tail"
-echo "t_tail90_ns = $&t_tail90_ns"
-let tail_ua = tail_final*1e6
-echo "tail_ua = $&tail_ua"
+echo "t_seed_ns = $&t_seed_ns"
+let tail_v = tail_final
+echo "tail_v = $&tail_v"
 
 * buffer self-bias, settled once each first stage's input is within 10 mV of its output
 let bias_p = abs(v(xdut.xbuf.first_p) - v(xdut.xbuf.in_p))

@@ -26,7 +26,7 @@ PHASE_NOISE_HEADER = ["offset_hz", "pn_dbc_hz"]
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 UNITS = {"uA": "µA", "deg": "degrees"}
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed netlist"}
-BLOCKS = {"fantail_buf": "buffer", "fantail_ctrl": "control", "fantail_keep": "pin keepers"}
+BLOCKS = {"fantail": "whole IP", "fantail_buf": "buffer", "fantail_ctrl": "control", "fantail_keep": "pin keepers"}
 SUPPLIES = ((1.08, "f_108_ghz"), (1.20, "f_120_ghz"), (1.32, "f_132_ghz"))
 PHASE_NOISE_GOAL = (1e6, -110.0)
 WIDTH_IN, DPI = 7.0, 100
@@ -335,6 +335,9 @@ def layout_caption(cell):
     if cell == "fantail_ctrl":
         return ("The control, the stock OpenROAD flow's final layout of rtl/fantail_ctrl.sv with its "
                 "power ring and filler cells, rendered by layout/fantail_ctrl.py.")
+    if cell == "fantail":
+        return ("The whole IP, the six blocks placed and wired by layout/fantail.py, with LP and LN "
+                "on TopMetal2 to the coil pads on the top edge.")
     return f"The drawn {block_names([cell])}, rendered by layout/{cell}.py."
 
 
@@ -343,6 +346,8 @@ def source_text(row, extracted, schematic):
         return SOURCES[row.bench]
     if not extracted:
         return "schematic"
+    if "fantail" in extracted:
+        return "extracted top"
     if not schematic:
         return "every block extracted"
     return "extracted " + block_names(extracted)
@@ -399,7 +404,10 @@ def results_text(config, entries, run_name, run_dir, extracted, schematic, plots
         lines.append(f".. |{row.name}| replace:: {text}")
     lines += ["", "Results", "-------", ""]
 
-    if extracted and not schematic:
+    if "fantail" in extracted:
+        netlists = ("from the extracted layout of the whole IP, routes included, and the column "
+                    "\"from\" says so")
+    elif extracted and not schematic:
         netlists = "from the extracted layouts of every block, and the column \"from\" says so"
     elif extracted:
         netlists = (f"with the extracted layouts of the {block_names(extracted)} and the schematics of the "
@@ -598,7 +606,7 @@ def rerun_startup(run_dir, case, work_dir, timeout):
     if result.returncode != 0:
         raise DatasheetError(f"the start-up rerun failed (exit {result.returncode}); see {target / 'run.log'}")
 
-    names = ["t90_ns", "amp_mv", "t_tail90_ns"]
+    names = ["t90_ns", "amp_mv", "t_seed_ns"]
     rerun = need_figures(target / "run.log", names)
     original = need_figures(source / "run.log", names)
     for name in names:
@@ -613,7 +621,7 @@ def rerun_startup(run_dir, case, work_dir, timeout):
 
 
 def startup_plot(time, difference, t_enable, figures, title, run_name):
-    seed = t_enable + figures["t_tail90_ns"] * 1e-9
+    seed = t_enable + figures["t_seed_ns"] * 1e-9
     settled = t_enable + figures["t90_ns"] * 1e-9
     shown = time <= settled + 40e-9
     centres, peaks = envelope(time[shown], difference[shown], 0.5e-9)
@@ -718,12 +726,15 @@ def build(options):
     waveform = rerun_startup(options.run_dir, startup_case.folder, options.work_dir, options.timeout)
     figures["datasheet_startup.png"] = startup_plot(*waveform, describe(startup_case), run_name)
 
-    source = "every block extracted" if extracted and not schematic else (
-        f"extracted {block_names(extracted)}" if extracted else "schematic")
+    if "fantail" in extracted:
+        source = "extracted top"
+    else:
+        source = "every block extracted" if extracted and not schematic else (
+            f"extracted {block_names(extracted)}" if extracted else "schematic")
     plots = [
         ("datasheet_startup.png",
          f"Differential tank voltage and its envelope after the EN edge at {describe(startup_case)}, "
-         f"with the 1 mV seed applied when the tail reaches 90 % (tran bench, {source}, "
+         f"with the 1 mV seed applied once the tail node has settled within 1 % (tran bench, {source}, "
          f"rerun from the {run_name})."),
         ("datasheet_push.png",
          f"Frequency at 1.08, 1.20 and 1.32 V for each corner's process and temperature "
@@ -747,7 +758,7 @@ def build(options):
                       f"(keying bench, {source}, {run_name})."))
     else:
         print(f"datasheet: {options.run_dir} has no spec/keying, so no keying plot is made", file=sys.stderr)
-    plots += [(f"{cell}.png", layout_caption(cell)) for cell in extracted]
+    plots += [(f"{cell}.png", layout_caption(cell)) for cell in sorted(extracted, key=lambda cell: cell != "fantail")]
     text = results_text(config, entries, run_name, options.run_dir, extracted, schematic, plots)
 
     options.doc_dir.mkdir(parents=True, exist_ok=True)

@@ -32,21 +32,48 @@ class BenchError(Exception):
 
 # netlist values the model shares with the benches
 
-def subckt_lines(path, name):
-    lines, inside = [], False
+TANK_BLOCKS = ("fantail_core", "fantail_bank", "fantail_buf")
+TAIL_BLOCKS = ("fantail_core", "fantail_tail")
+BLOCKS = ("fantail_core", "fantail_tail", "fantail_bank", "fantail_buf", "fantail_ctrl", "fantail_keep")
+ROUTE_MISMATCH = (0.05, 0.1)
+
+
+def statements(path):
+    """The netlist's lines as fields, with continuation lines joined and comments dropped."""
+    lines = []
     with open(path) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields or fields[0].startswith("*"):
                 continue
-            if fields[0].lower() == ".subckt" and fields[1] == name:
-                inside = True
+            if fields[0].startswith("+"):
+                if not lines:
+                    raise BenchError(f"{path}:{number}: continuation line with nothing to continue")
+                lines[-1].extend(line.lstrip()[1:].split())
+            else:
                 lines.append(fields)
-            elif inside and fields[0].lower() == ".ends":
-                return lines
-            elif inside:
-                lines.append(fields)
-    raise BenchError(f"{path}: no complete subcircuit {name}")
+    return lines
+
+
+def subckts(path):
+    found, current = {}, None
+    for fields in statements(path):
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1:
+            current = [fields]
+        elif keyword == ".ends" and current:
+            found[current[0][1].lower()] = current
+            current = None
+        elif current is not None:
+            current.append(fields)
+    return found
+
+
+def subckt_lines(path, name):
+    lines = subckts(path).get(name.lower())
+    if lines is None:
+        raise BenchError(f"{path}: no complete subcircuit {name}")
+    return lines
 
 
 def element(lines, name, path):
@@ -71,15 +98,107 @@ def read_coil(root, coil_nh):
     }
 
 
-def read_wires(root):
-    path = os.path.join(root, "spice/fantail.sp")
-    lines = subckt_lines(path, "fantail")
-    side = spice_number(element(lines, "cwire_lp", path)[3])
-    if spice_number(element(lines, "cwire_ln", path)[3]) != side:
-        raise BenchError(f"{path}: the model takes equal wire loads on LP and LN")
-    across = spice_number(element(lines, "cwire_tank", path)[3])
-    tail = [" ".join(element(lines, name, path)) for name in ("rwire_tail", "cwire_tail")]
-    return side, across + side / 2, tail
+# route loads of the drawn top cell
+
+def capacitors(lines, path):
+    found = []
+    for fields in lines[1:]:
+        if not fields[0].lower().startswith("c"):
+            continue
+        try:
+            value = spice_number(fields[3])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: {lines[0][1]}: no plain value in '{' '.join(fields)}'") from None
+        found.append((fields[1].lower(), fields[2].lower(), value))
+    return found
+
+
+def net_capacitance(found, net, apart=()):
+    """Capacitance from one net to every other net but those kept apart."""
+    total = 0.0
+    for first, second, value in found:
+        if first == second or net not in (first, second):
+            continue
+        if (second if first == net else first) not in apart:
+            total += value
+    return total
+
+
+def route_loads(path):
+    """Route capacitance of LP, LN, across them and of TAIL, in fF: the flat top cell's
+    own less what the blocks' extractions already hold on the same ports."""
+    cells = subckts(path)
+    if "fantail" not in cells:
+        raise BenchError(f"{path} holds no subcircuit fantail; the route loads come from the "
+                         "extraction of the drawn top cell")
+    top = cells["fantail"]
+    for block in TANK_BLOCKS + TAIL_BLOCKS:
+        if block not in cells:
+            raise BenchError(f"{path}: no complete subcircuit {block}")
+
+    nets = set()
+    for fields in top[1:]:
+        names = [field.lower() for field in fields[1:] if "=" not in field]
+        if fields[0].lower().startswith("x") and names and names[-1] in BLOCKS:
+            raise BenchError(f"{path}: the top cell fantail places the blocks as instances; "
+                             "the route loads need its flat extraction")
+        nets.update(names)
+    for net in ("lp", "ln", "tail"):
+        if net not in nets:
+            raise BenchError(f"{path}: the top cell fantail has no net {net.upper()}")
+
+    def own(blocks, net, apart=()):
+        total = 0.0
+        for block in blocks:
+            ports = [port.lower() for port in cells[block][0][2:]]
+            if net not in ports:
+                raise BenchError(f"{path}: {block} has no port {net.upper()}")
+            total += net_capacitance(capacitors(cells[block], path), net, apart)
+        return total
+
+    def across(found):
+        return sum(value for first, second, value in found if {first, second} == {"lp", "ln"})
+
+    found = capacitors(top, path)
+    routes = {
+        "LP": net_capacitance(found, "lp", ("ln",)) - own(TANK_BLOCKS, "lp", ("ln",)),
+        "LN": net_capacitance(found, "ln", ("lp",)) - own(TANK_BLOCKS, "ln", ("lp",)),
+        "LP-LN": across(found) - sum(across(capacitors(cells[block], path)) for block in TANK_BLOCKS),
+        "TAIL": net_capacitance(found, "tail") - own(TAIL_BLOCKS, "tail"),
+    }
+    # round to well below the extractor's digits, so that a route of nothing is not a
+    # negative residue of the sums
+    routes = {name: round(1e15 * value, 6) + 0.0 for name, value in routes.items()}
+    for name, value in routes.items():
+        if value < 0:
+            raise BenchError(f"{path}: the route capacitance of {name} comes out at {value:.3f} fF; the top "
+                             "cell's extraction holds less there than the blocks' own")
+
+    lp, ln = routes["LP"], routes["LN"]
+    side = (lp + ln) / 2
+    share, floor = ROUTE_MISMATCH
+    if abs(lp - ln) > share * side + floor:
+        raise BenchError(f"{path}: route loads of {lp:.3f} fF on LP and {ln:.3f} fF on LN differ by more "
+                         f"than {100 * share:g} % plus {floor:g} fF; the model takes equal sides, and the "
+                         "layout is meant to be mirror-symmetric")
+    return {
+        "route_lp_ff": lp,
+        "route_ln_ff": ln,
+        "route_mismatch_ff": round(lp - ln, 6) + 0.0,
+        "route_side_ff": side,
+        "route_across_ff": routes["LP-LN"],
+        "route_tail_ff": routes["TAIL"],
+    }
+
+
+def read_wires(routes):
+    """Side load, load across the tank with the sides in series, and the tail's route
+    lines, from a record of route_loads."""
+    try:
+        side, across, tail = (1e-15 * float(routes[f"route_{name}_ff"]) for name in ("side", "across", "tail"))
+    except KeyError as error:
+        raise BenchError(f"no route load {error.args[0]} recorded; run the model bench again") from None
+    return side, across + side / 2, [f"cwire_tail TAIL VSS {tail:.6e}"]
 
 
 # decks
@@ -120,7 +239,7 @@ def deck_head(title, environment, root):
 def core_fixture(tail_wires):
     return "\n".join([
         "xsink IREF ENO VSS iref_sink",
-        "xtail VDD IREF ENO TAIL_OUT fantail_tail",
+        "xtail VDD IREF ENO TAIL fantail_tail",
         *tail_wires,
         "xcore TAIL LP LN VSS fantail_core",
         "cside_p LP VSS {side}",
@@ -256,7 +375,6 @@ def circuit_deck(environment, root, range_sel, coil_nh):
         f".include {environment['SIGNOFF_HEADER']}",
         f".include {environment['SIGNOFF_NETLIST']}",
         kit_cells(environment["SIGNOFF_NETLIST"], ["sg13g2_inv_8"]),
-        f".include {root}/spice/fantail.sp",
         f".include {root}/bench/coil_pi.sp",
         f".include {root}/bench/fixture.sp",
         "vsupply vdd 0 {vdd}",
@@ -382,7 +500,8 @@ def fit(folder, root, range_sel, coil_nh, temperature):
     with open(os.path.join(folder, "model.json")) as handle:
         setup = json.load(handle)
     coil = read_coil(root, coil_nh)
-    side, wire_across, _ = read_wires(root)
+    _, wire_across, _ = read_wires(setup)
+    routes = {name: setup[name] for name in setup if name.startswith("route_")}
 
     frequency, bank, buffer = read_pair(os.path.join(folder, f"diff-{range_sel}"))
     blocks = [model.AdmittanceTable(frequency, bank, "bank"),
@@ -425,7 +544,7 @@ def fit(folder, root, range_sel, coil_nh, temperature):
     return {
         "oscillator": oscillator, "core": core, "blocks": blocks, "tank": tank, "coil": coil,
         "noise_factor": factor, "flicker_corner": corner, "white": white,
-        "phase_noise": phase_noise, "pn_1mhz": at_1mhz,
+        "phase_noise": phase_noise, "pn_1mhz": at_1mhz, "routes": routes,
     }
 
 
@@ -448,6 +567,7 @@ def figures(result, f_tran, fundamental_tran, peak_tran):
         ("noise_factor_db", 10 * math.log10(result["noise_factor"])),
         ("flicker_corner_mhz", result["flicker_corner"] / 1e6),
         ("pn_1mhz_dbc", result["pn_1mhz"]),
+        *result["routes"].items(),
     ]
 
 
@@ -467,7 +587,8 @@ def bench():
     coil_nh = float(environment_value("SIGNOFF_COIL_NH"))
     temperature = float(environment_value("SIGNOFF_TEMP"))
     coil = read_coil(root, coil_nh)
-    side_wire, _, tail_wires = read_wires(root)
+    routes = route_loads(environment["SIGNOFF_NETLIST"])
+    side_wire, _, tail_wires = read_wires(routes)
 
     log = run_deck(folder, "blocks", blocks_deck(environment, root, tail_wires))
     echoed(log, "core_cm_v", "blocks.sp")
@@ -479,7 +600,7 @@ def bench():
             + np.interp(drive, frequency, buffer_common.imag) / omega)
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump({"drive_hz": drive, "side_f": side, "range_sel": range_sel,
-                   "coil_nh": coil_nh, "temp_c": temperature}, handle)
+                   "coil_nh": coil_nh, "temp_c": temperature, **routes}, handle)
 
     run_deck(folder, "core", core_deck(environment, root, tail_wires, drive, side))
 
@@ -522,6 +643,9 @@ def report(folder):
     print("  amplitude_v  g_core_ms  c_core_ff")
     for amplitude, conductance, capacitance in zip(core.amplitude, core.conductance, core.capacitance):
         print(f"  {amplitude:11.3f}  {1e3 * conductance:9.3f}  {1e15 * capacitance:9.1f}")
+    routes = result["routes"]
+    print(f"route loads: LP {routes['route_lp_ff']:.2f} fF, LN {routes['route_ln_ff']:.2f} fF,"
+          f" across {routes['route_across_ff']:.2f} fF, TAIL {routes['route_tail_ff']:.2f} fF")
     print(f"model steady state: {1e3 * oscillator.amplitude:.1f} mV at {oscillator.frequency / 1e9:.4f} GHz,"
           f" loaded Q {oscillator.q:.2f}, noise factor {10 * math.log10(result['noise_factor']):.2f} dB,"
           f" flicker corner {result['flicker_corner'] / 1e6:.3f} MHz")
@@ -533,13 +657,11 @@ def report(folder):
 
 
 def main(argv):
-    if len(argv) == 3 and argv[1] == "--report":
-        return report(argv[2])
-    if len(argv) != 1:
+    if len(argv) not in (1, 3) or len(argv) == 3 and argv[1] != "--report":
         print("usage: python3 -m fantail.modelbench [--report RUN_FOLDER]", file=sys.stderr)
         return 2
     try:
-        return bench()
+        return report(argv[2]) if len(argv) == 3 else bench()
     except (BenchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -258,8 +258,13 @@ label("Metal1", "VDD", well_tap + 0.5, bias_y + 0.5)
 
 # bias and driver ground back to the rail
 box("Via1", -well_tap - 0.595, bias_y + 0.405, -well_tap - 0.405, bias_y + 0.595)
-box("Metal2", -well_tap - 0.65, bias_y - 0.57, -well_tap - 0.35, bias_y + 0.65)
-box("Metal2", 0.45, bias_y - 0.57, -well_tap - 0.35, bias_y - 0.27)
+# The run steps down 0.6 um past the EN gate pad, so that the top can reach the pad
+# from Metal2.
+step = BIAS_X - 2.4
+box("Metal2", -well_tap - 0.65, bias_y - 1.17, -well_tap - 0.35, bias_y + 0.65)
+box("Metal2", 0.45, bias_y - 0.57, step + 0.3, bias_y - 0.27)
+box("Metal2", step, bias_y - 1.17, step + 0.3, bias_y - 0.27)
+box("Metal2", step, bias_y - 1.17, -well_tap - 0.35, bias_y - 0.87)
 box("Metal2", 0.45, RAIL_Y - 0.6, 0.75, rail[1])
 box("Via1", 0.505, rail[0] + 0.105, 0.695, rail[0] + 0.295)
 

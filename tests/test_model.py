@@ -9,6 +9,8 @@ from fantail import model, modelbench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 K = model.BOLTZMANN
+ROUTES = {"route_lp_ff": 8.0, "route_ln_ff": 8.0, "route_mismatch_ff": 0.0, "route_side_ff": 8.0,
+          "route_across_ff": 2.0, "route_tail_ff": 5.0}
 
 
 # a core whose describing function is known: i = -g1 v + g3 v^3 in parallel with C
@@ -76,7 +78,7 @@ def test_fundamental_needs_enough_periods():
 def known_rlc(coil_nh, capacitance):
     """Frequency and amplitude of the cubic core on the coil and a fixed capacitance."""
     coil = modelbench.read_coil(ROOT, coil_nh)
-    side, across, _ = modelbench.read_wires(ROOT)
+    side, across, _ = modelbench.read_wires(ROUTES)
     inductance, series = coil["inductance"], coil["series_resistance"]
     total = capacitance + coil["feed_capacitance"] + coil["shunt_capacitance"] / 2 + across
     omega = math.sqrt(1 / (inductance * total) - (series / inductance) ** 2)
@@ -103,7 +105,8 @@ def write_run(folder, coil_nh, drive, side, corrupt=None):
         for f in noise_frequency:
             handle.write(f" {f:.10e} {1000 * math.sqrt(1e-23):.10e}\n")
     with open(folder / "model.json", "w") as handle:
-        json.dump({"drive_hz": drive, "side_f": side, "range_sel": 0, "coil_nh": coil_nh, "temp_c": 27}, handle)
+        json.dump({"drive_hz": drive, "side_f": side, "range_sel": 0, "coil_nh": coil_nh, "temp_c": 27,
+                   **ROUTES}, handle)
     if corrupt:
         corrupt(folder)
 
@@ -116,6 +119,7 @@ def test_model_on_a_known_rlc(tmp_path):
     assert oscillator.frequency == pytest.approx(frequency, rel=1e-4)
     assert oscillator.amplitude == pytest.approx(amplitude, rel=5e-3)
     assert oscillator.tank_conductance == pytest.approx(loss, rel=1e-3)
+    assert dict(modelbench.figures(result, frequency, amplitude, amplitude)).items() >= ROUTES.items()
 
     # white noise current of 1e-23 A^2/Hz against the tank's loss, Leeson at 1 MHz
     factor = 1 + 1e-23 / (4 * K * 300.15 * loss)
