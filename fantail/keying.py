@@ -119,8 +119,26 @@ def half_cycle_peaks(time, signal, start, end):
     return np.maximum.reduceat(np.abs(signal), index)[:-1]
 
 
+def flat_name(name):
+    """A probe's name in a flat extraction of the top, where xdut.xbank.sp is xdut.xbank_sp."""
+    kind, path = name[:2], name[2:-1]
+    if kind != "v(" or not path.startswith("xdut.") or path.count(".") < 2:
+        return name
+    return f"v(xdut.{path[5:].replace('.', '_')})"
+
+
+def with_schematic_names(waves):
+    """The waves, with each probe of the flat top also under its schematic name."""
+    named = dict(waves)
+    for name in VECTORS:
+        if name not in named and flat_name(name) in waves:
+            named[name] = waves[flat_name(name)]
+    return named
+
+
 def measure(waves, first, symbol, bits):
     """Figures of one keyed run as a dict; raises ValueError where one can't be found."""
+    waves = with_schematic_names(waves)
     missing = [name for name in VECTORS if name not in waves]
     if missing:
         raise ValueError("missing vectors: " + ", ".join(missing))

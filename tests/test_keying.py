@@ -189,6 +189,14 @@ def test_missing_vector_fails(run):
         measure(waves, FIRST, SYMBOL, BITS)
 
 
+def test_flat_top_names_are_read(run):
+    waves = {}
+    for name, value in run[0].items():
+        waves[name.replace("xdut.xbank.", "xdut.xbank_")] = value
+    assert "v(xdut.xbank_sp)" in waves and "v(xdut.xbank.sp)" not in waves
+    assert measure(waves, FIRST, SYMBOL, BITS)[0] == measure(run[0], FIRST, SYMBOL, BITS)[0]
+
+
 def test_short_run_fails(run):
     short = {name: value[: len(value) // 2] for name, value in run[0].items()}
     with pytest.raises(ValueError, match="before the pattern"):
