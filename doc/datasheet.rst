@@ -102,12 +102,72 @@ Pins
 Layout
 ------
 
-Every block is drawn, and every figure of the results is simulated on the six blocks'
-extracted netlists. The analog cells are placed from the kit's PCells by one KLayout
-script each (`layout/`), and the control is the stock OpenROAD flow's final layout of
-its RTL. The routes between the blocks are still estimated loads in
-`spice/fantail.sp` (LP and LN 8 fF each and 2 fF across, TAIL 0.5 Ω and 5 fF, ENO and
-ENB 8 fF each). Sizes are the bounding boxes of the GDS that `make layout` writes.
+The IP is one cell, `fantail`, of 163.6 × 104 µm (17,014 µm²), drawn by
+`layout/fantail.py` from the six blocks. The analog blocks are placed from the kit's
+PCells by one KLayout script each (`layout/`), and the control is the stock OpenROAD
+flow's final layout of its RTL. The control sits at the left with its power ring. The
+buffer, bank, core and tail are stacked on one vertical axis at its right, so that LP
+and LN run as a mirrored pair of 4 µm TopMetal2 trunks from the buffer's plates over
+the bank's switched MIMs and past the core to the coil pads on the top edge. The tail
+feeds the core through a 16 µm Metal2 bridge. The control's outputs turn onto Metal4
+spines in the gap between the control and the column, and reach the blocks on Metal3.
+VDD and VSS are TopMetal2 straps along the bottom, which join the control's ring and
+two TopMetal1 trunks at the right of the column. Every figure of the results is
+simulated on the top's flat extraction, routes included, with the parallel fingers
+of each transistor merged.
+
+The routes add 8.5 fF to LP and 8.9 fF to LN against VSS and the other nets, 1.3 fF
+across the tank and 1.4 fF to TAIL, beyond the blocks' own extractions (model bench
+in the |run|). The two sides differ by 0.4 fF, and the model takes their mean.
+Against the estimated loads that they replace (8 fF a side, 2 fF across), the
+carrier rose by 0.03 % and the range ratio moved by under 0.0002 at every case, so
+the bank was not trimmed again.
+
+.. figure:: fantail.png
+   :width: 700px
+
+   The whole IP, as `make layout` renders it.
+
+The abstract, `build/lef/fantail.lef`, is written from the GDS by
+`layout/abstract.py` as a block of class BLOCK, with each pin on its labelled metal
+and every other piece of metal under an obstruction on its own layer. signoff checks
+its size, pins and cover against the layout. Pin positions are given from the cell's
+lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 48
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position
+   * - VDD
+     - TopMetal2
+     - bottom, right
+     - strap from x = 3.86 to 163.6 µm, y = 2.4 to 7.4 µm
+   * - VSS
+     - TopMetal2
+     - bottom, right
+     - strap from x = 10.86 to 163.6 µm, y = 9.4 to 14.4 µm
+   * - EN, RANGE, KEY
+     - Metal3
+     - top
+     - 0.3 µm lines at x = 17.07, 29.01 and 40.95 µm
+   * - IREF
+     - Metal3
+     - top
+     - 0.3 µm line at x = 126.47 µm
+   * - LP, LN
+     - TopMetal2
+     - top
+     - 8 × 8 µm pads from x = 113.6 and 135.6 µm
+   * - OUTP, OUTN
+     - Metal4
+     - bottom
+     - 0.4 µm lines at x = 130.92 and 126.28 µm
+
+The blocks, with sizes from the bounding boxes of the GDS that `make layout` writes:
 
 .. list-table::
    :header-rows: 1
@@ -218,9 +278,10 @@ are off and OUTP and OUTN are held low. VDD then draws |idle_current| at tt with
 host's sink off (|run|). The bank is held on while EN is low, whatever RANGE is, so its switch nodes
 rest at VSS.
 
-A rising EN starts the tail and the core. The tail reaches 90 % of its current
-within |tail_settle| of the edge, and the tank reaches 90 % of its final amplitude
-within |startup_time|, both at worst over the corners in the |run|.
+A rising EN starts the tail and the core. The tail alone reaches 90 % of its
+current within 24.7 ns of the edge at worst over the corners (tail_settle, in the
+tail's own configuration, same run), and the tank reaches 90 % of its final
+amplitude within |startup_time| of the edge at worst over the corners in the |run|.
 
 RANGE low selects range 0, which gives 1.000 GHz with the 38 nH coil. RANGE high
 switches the bank off and selects range 1, about 1.15 times the range-0 frequency.

@@ -205,7 +205,7 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - ``tests/test_model.py`` imports both modules; ``make model``.
    * - K1
      - Opening the bank at carrier phase θ0 takes a switch node from VSS to
-       -kA(1 + |cos θ0|), and the feeds lift it with a time constant near 30 ns.
+       -kA(1 + abs(cos θ0)), and the feeds lift it with a time constant near 30 ns.
      - Serious
      - A NOR of BANK_ON and a delayed copy of it drives two NMOS followers from VDD,
        which lift SP and SN toward VDD - Vth while the switch still shorts them. The
@@ -233,13 +233,19 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        read the tail current through rwire_tail and probe the bank's switch nodes,
        BANK_ON and the buffer's nodes, and a flat extraction has no instance names.
      - Serious
-     - Partly fixed. Each drawn cell labels the inner nets that the benches probe (the
-       bank's SP, SN and GATE, the buffer's in_p, in_n, first_p and first_n), so the
-       benches read them on the extracted cells. The top is not drawn yet, so the tail
-       probe and the model's wire loads still come from ``spice/fantail.sp``.
-     - buffer_bias_settle and buffer_bias_margin probe the buffer's nodes, and the
-       switch rows the bank's, on the extracted cells in the clean-clone CI run of
-       81b017a. No test covers an extracted top yet.
+     - Fixed. The top cell labels every net that a bench probes (the bank's switch
+       nodes and gate, the buffer's inputs and first-stage outputs, BANK_ON, TAIL, ENO
+       and ENB), and signoff maps the benches' probes onto the flat names. The top has
+       no element in the TAIL route, so tail_settle moved to the tail's own
+       configuration, whose bench reads the current through its own source, and the
+       start-up bench seeds once the tail node has settled within 1 %. The model reads
+       the route loads from the top's extraction, and the top has its own
+       configuration with DRC, LVS, its abstract and top_startup_margin.
+     - Every bench of the whole circuit on the extracted top, and tail_settle in the
+       tail's configuration, in the clean-clone CI run of 052d724. The keying post
+       first missed the switch nodes under their flat names (run of f18e4a2) and now
+       reads either name (``tests/test_keying.py``). No layout fault of the top aims
+       at a bench row, so its labels are not exercised under a mismatch.
    * - K4
      - The keying bench adds about 2,000 s of single-thread time, and CI already took
        27.5 minutes of the 30 allowed.
@@ -255,7 +261,11 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        1530 s, duty 1226 s, model 1055 s, margin 872 s and ratio 539 s, 8,990 s in all.
        With every block extracted the benches took 9,770 to 10,077 s in three runs, and
        push and ratio were cut again to 20 periods in 80 ns, so the clean-clone CI run
-       of 81b017a took 22.1 minutes and 9,164 s for the whole circuit.
+       of 81b017a took 22.1 minutes and 9,164 s for the whole circuit. The extracted
+       top was timed in the clean-clone CI run of f18e4a2 before its figures were
+       taken (about 8,230 s for the whole circuit), and the clean-clone CI run of
+       052d724 took 20.9 minutes, 8,559 s for the whole circuit and about 8,700 s in
+       all.
      - The CI run's own time, recorded in the README.
    * - M1
      - Keyed at ss_cold with 38 nH, the carrier overshoots to 1.207 GHz after an

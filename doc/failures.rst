@@ -198,8 +198,10 @@ Tail current probe lost in the extracted tail
 ---------------------------------------------
 The tran and margin benches read the tail current from the tail transistor's own
 drain current, and the extracted tail has 50 renumbered fingers in its place. The
-route from the tail to the core is now an estimated wire of 0.5 Ω in
-``spice/fantail.sp``, and the benches read the current through it.
+route from the tail to the core was then an estimated wire of 0.5 Ω in
+``spice/fantail.sp``, and the benches read the current through it. The drawn top has
+no element in that route, so the tail's settling is now judged in the tail's own
+configuration and the start-up bench reads the tail node's voltage instead.
 
 Bank layout script refused a smaller switched MIM
 -------------------------------------------------
@@ -261,7 +263,7 @@ Bank switch nodes below ground at a keyed opening
 -------------------------------------------------
 The bank holds SP and SN at VSS while it is on. When the switch opens at carrier
 phase θ0 the MIMs keep their charge, so a switch node follows its tank node from
-VSS and reaches -kA(1 + |cos θ0|). A short keyed deck with the signed-off bank gave
+VSS and reaches -kA(1 + abs(cos θ0)). A short keyed deck with the signed-off bank gave
 -0.41 to -0.55 V at one opening each at tt, ss_cold, ss_hot and ff_cold with 38 nH,
 which forward-biases the switch's drain junctions. The feeds bring the nodes up to
 mid-supply only with a time constant near 30 ns. The bank now lifts the common mode
@@ -318,10 +320,10 @@ measurement does, starting each search a quarter period clear of a crossing.
 Control net extracted as ground
 -------------------------------
 The first extraction of the routed control kept BANK_ON high whatever KEY did. The
-flow's netlist names the XOR's output _0_, and the sign-off extraction strips the
+flow's netlist names the XOR's output ``_0_``, and the sign-off extraction strips the
 leading and trailing underscores from a schematic name, so that net came out as node
 0 and the NAND's input was grounded. LVS still matched. The control's SPICE netlist
-now gives every inner net that starts with an underscore a leading n (n_0_), and the
+now gives every inner net that starts with an underscore a leading n (``n_0_``), and the
 control's own bench checks BANK_ON's level in each input state. This is a fault of
 the sign-off tool, which the project does not change; it is recorded here because no
 row fails under it any more.
@@ -356,3 +358,28 @@ preprocesses to a fixed name in the temp folder and deletes it once loaded, so o
 script deleted the other's file. The run of d5a3001 had passed with the same files.
 layout/pcells.py, which every layout script imports to load the library, now gives
 each run a temp folder of its own and removes it at exit. Two runs of the buffer's configuration then caught both faults.
+
+Bank enable pad out of reach from the top
+-----------------------------------------
+The bank's EN gate pad lay under the Metal2 run that takes the right-hand bias
+ground to the rail, and Metal1 round the pad left no room for a cut or a stub, so the
+top could not reach EN at all (found while routing the top at f18e4a2). The Metal2
+run now steps 0.6 µm down past the pad, and the top drops a Via1 and a Metal2 stub on
+it. The bank's DRC, LVS and rows were run again on the moved run, and bank_mim_width
+is still caught.
+
+A keeper rail shorted VDD to VSS under the control's ring
+---------------------------------------------------------
+The first top took the keepers' VSS rail up to TopMetal2 and across the control's top
+edge, where the control's ring carries VDD on TopMetal2, so the top's LVS found VDD
+and VSS as one net with the substrate. The rail now climbs only to TopMetal1 and
+joins the ring's right-hand VSS stripe under the TopMetal2.
+
+Magic's own extraction of the top slowed its margin runs sixty-fold
+-------------------------------------------------------------------
+The top's configuration first simulated Magic's extraction, in which the control's
+881 filler cells leave 895 nets tied to ground through 1e15 ohm. Its 16 margin runs
+took 426 s against 7 s on the merged netlist, in which those nets are folded. The
+configuration now simulates the merged netlist, and `make layout` extracts the top
+with that entry cleared (`-D merged=`), because with it set `signoff extract` hands
+back the merged netlist itself.

@@ -25,9 +25,11 @@ Y_tank(ω) made of these parts:
    * - coil
      - The pi-model of ``bench/coil_pi.sp``: 1 / (R_s + jωL) + jω (C_f + C_sh / 2),
        with L from the case and R_s, C_f and C_sh read from the fixture.
-   * - wire loads
-     - The estimated loads of ``spice/fantail.sp``, 2 fF across and 8 fF from each
-       side to VSS.
+   * - route loads
+     - The capacitors of the top's flat extraction on LP, LN and TAIL, less those that
+       the core's, bank's, buffer's and tail's own extractions hold on the same pins.
+       Every other net counts as ground. The two sides are taken at their mean, and
+       the bench fails if they differ by more than 5 % plus 0.1 fF.
    * - bank
      - An AC run of the bank alone from 0.6 to 1.8 GHz, driven differentially across
        its tank pins at the core's common-mode level, with BANK_ON high (range 0) or
@@ -37,7 +39,7 @@ Y_tank(ω) made of these parts:
        output loaded by its class-E inverter.
 
 The same runs drive each block in common mode, and the capacitance that the bank,
-the buffer, the wires and the coil's shunts put from each side to VSS loads the core
+the buffer, the routes and the coil's shunts put from each side to VSS loads the core
 in its own run.
 
 Core

@@ -11,6 +11,9 @@ MIM bank switched by an NMOS selects range 0 (1.000 GHz with 38 nH) or range 1
 (1.15 times that), and a self-biased inverter buffer turns the tank swing into
 complementary CMOS outputs for the class-E driver's inverters. A KEY pin keys the
 bank at 20 Mbit/s for backward telemetry, selecting the other range while it is high.
+The IP is one drawn cell, `fantail`, of 163.6 × 104 µm, with the coil pads and the
+logic pins on its top edge, the outputs on its bottom edge and the supplies on
+TopMetal2 straps (`doc/datasheet.rst`, "Layout").
 
 ```
  VDD ───────────┬─────────────────────────────────────┐
@@ -31,36 +34,38 @@ bank at 20 Mbit/s for backward telemetry, selecting the other range while it is 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 81b017a on 2026-12-24 (`.ci/run`,
+Figures from the clean-clone CI run of commit 052d724 on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
-clone). It gave SIGNOFF PASS for the whole circuit and for each of the six cells, and
-took 22.1 minutes on 8 cores, of which the whole circuit's rows took 1192 s (see "CI
-time" below). Every block is drawn (`layout/`), the control as the stock OpenROAD
-flow's final layout of its RTL, and every bench of the whole circuit simulates the six
-blocks' extracted netlists, with the parallel fingers of each transistor merged into
-one multiplied device. The routes between the blocks are still the estimated loads in
-`spice/fantail.sp`. signoff still labels the transistor rows "met on the schematic",
-because the benches' class-E load, the kit's sg13g2_inv_8, is simulated from the kit's
-netlist with no layout. The datasheet (`doc/datasheet.rst`) holds the same run's full
-table and plots.
+clone). It gave SIGNOFF PASS for the whole circuit, for the top and for each of the
+six cells, and took 20.9 minutes on 8 cores, of which the whole circuit's rows took
+1113 s (see "CI time" below). The whole IP is drawn as one cell (`layout/fantail.py`),
+the control as the stock OpenROAD flow's final layout of its RTL, and every bench of
+the whole circuit simulates the top's flat extraction, routes included, with the
+parallel fingers of each transistor merged into one multiplied device. signoff still
+labels the transistor rows "met on the schematic", because the benches' class-E load,
+the kit's sg13g2_inv_8, is simulated from the kit's netlist with no layout. The
+datasheet (`doc/datasheet.rst`) holds the same run's full table and plots.
 
-Against the run of 0ee581e, in which the buffer, the keepers and the control were
-schematics, the carrier moved by -0.05 % in both cases and the range ratio by
--0.0001, so the fixed MIM and the switched MIMs were not trimmed again. The ratio's
-spread of 1.120 to 1.177 is still centred on 1.15 within 0.002.
+Against the run of 81b017a, in which the routes between the blocks were estimated
+loads, the carrier moved by +0.03 % in every case and the range ratio by at most
+0.0002, so the fixed MIM and the switched MIMs were not trimmed again. The ratio's
+spread of 1.120 to 1.177 is still centred on 1.15 within 0.002. The start-up times
+grew by 1.5 to 4.5 ns, because the seed now waits for the tail node to settle within
+1 % instead of for 90 % of the tail current, which the extracted top has no element
+to read through.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.87 | ss_hot, 31 nH, range 0, mismatch sample 45 of 100 | every block extracted | met |
-| startup_time | at most 500 ns | 38.6 ns | ss_hot, 31 nH, range 0 | every block extracted | met |
-| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | every block extracted | met |
-| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.177) | ff_cold, 38 nH | every block extracted | met |
-| supply_pushing | at most 3 % | 2.36 % | ss_cold, 38 nH, range 1 | every block extracted | met |
-| supply_power | at most 1.2 mW | 0.963 mW | tt, 31 nH, range 1 | every block extracted | met |
-| model_frequency | within ±2 % | +0.59 % (least -0.28 %) | ss_hot, 38 nH, range 1 | model, against extracted blocks | met |
+| startup_margin | at least 1.5 | 2.86 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted top | met |
+| startup_time | at most 500 ns | 43.1 ns | ss_hot, 31 nH, range 0 | extracted top | met |
+| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted top | met |
+| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.177) | ff_cold, 38 nH | extracted top | met |
+| supply_pushing | at most 3 % | 2.36 % | ss_cold, 38 nH, range 1 | extracted top | met |
+| supply_power | at most 1.2 mW | 0.971 mW | tt, 31 nH, range 1 | extracted top | met |
+| model_frequency | within ±2 % | +0.60 % (least -0.29 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +1.44 % (38 nH: -0.34 %) | tt, 31 nH | every block extracted | met |
-| output_duty | 45 to 55 % | 52.4 % | ss_hot, 31 nH, range 1 | every block extracted | met |
+| carrier_frequency | within ±3 % | +1.47 % (38 nH: -0.31 %) | tt, 31 nH | extracted top | met |
+| output_duty | 45 to 55 % | 52.6 % | ss_hot, 31 nH, range 1 | extracted top | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
 | logic_setup_slack | at least 0 ns | 5.184 ns | slow library, BANK_ON | routed netlist | met |
@@ -84,34 +89,37 @@ circuit and run.
 | idle_current | at most 1 µA at tt | 0.018 µA | tt, KEY low and high | met |
 | power_up_current | at most 1 µA at tt | 0.019 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
-| switch_voltage | at most 1.5 V | 1.431 V | ff_cold, 38 nH, range 1 | met |
+| switch_voltage | at most 1.5 V | 1.430 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 103.6 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -2.0 % | ss_hot, 31 nH, range 1 | met |
-| output_duty_n | 45 to 55 % | 52.35 % | ss_hot, 38 nH, range 1 | met |
-| tail_settle | at most 100 ns from EN | 33.8 ns | ss_cold | met |
-| buffer_bias_settle | at most 100 ns from EN | 37.9 ns | ss_cold, 38 nH | met |
-| buffer_bias_margin | at least 60 degrees | 86.9 | ss_cold, 31 nH, range 0 | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.17 to 53.41 % | ss_cold and ss_hot, 31 nH | met |
-| asymmetric_startup_time | at most 500 ns | 38.5 ns | ss_cold, 31 nH, seed coil's shunts | met |
+| output_high (peak) | at least 90 % of VDD | 103.5 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -1.4 % | ss_hot, 31 nH, range 1 | met |
+| output_duty_n | 45 to 55 % | 52.52 % | ss_hot, 31 nH, range 1 | met |
+| buffer_bias_settle | at most 100 ns from EN | 38.0 ns | ss_cold, 31 nH | met |
+| buffer_bias_margin | at least 60 degrees | 86.4 | ss_cold, 31 nH, range 0 | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.27 to 53.83 % | ss_cold and ss_hot, 31 nH | met |
+| asymmetric_startup_time | at most 500 ns | 39.9 ns | ss_cold, 31 nH, seed coil's shunts | met |
 | asymmetric_amplitude | at least 300 mV | 687 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +1.46 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.85 to 51.22 % | ss_cold, 38 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.48 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.95 to 51.32 % | ss_cold, 38 nH, seed coil's shunts | met |
+
+The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
+tail's own configuration, where its bench reads the current through its own source:
+24.7 ns at worst, at ss_cold.
 
 The keying rows, also the project's own, hold at every corner with both coils and
 RANGE low, and at tt with 38 nH and RANGE high, over a pattern of 18 symbols whose
-edges put BANK_ON in each carrier octant for openings and closings apart, on every
-block extracted, in the same CI run.
+edges put BANK_ON in each carrier octant for openings and closings apart, on the
+extracted top, in the same CI run.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | keying_bit_errors | at most 0 | 0 | every case | met |
-| keying_settle | at most 15 ns | 11.5 ns | ss_cold, 38 nH | met |
-| keying_min_pulse | at least 40 % | 44.5 % | ss_cold, 31 nH | met |
+| keying_settle | at most 15 ns | 11.4 ns | ss_cold, 38 nH | met |
+| keying_min_pulse | at least 40 % | 44.3 % | ss_cold, 31 nH | met |
 | keying_switch_node | at least -0.3 V | -0.057 V | ff_cold, 38 nH | met |
 | keying_switch_voltage | at most 1.5 V | 1.417 V | ff_cold, 38 nH | met |
-| keying_amplitude | at least 300 mV | 576 mV | ss_cold, 31 nH | met |
-| keying_power | at most 1.2 mW at tt | 0.950 mW | tt, 31 nH | met |
+| keying_amplitude | at least 300 mV | 575 mV | ss_cold, 31 nH | met |
+| keying_power | at most 1.2 mW at tt | 0.957 mW | tt, 31 nH | met |
 
 The planted faults were caught in the same run: ctrl_bank_hold gave 126 failures in
 logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. Each
@@ -119,14 +127,22 @@ cell's faults are caught in its own configuration (below).
 
 ### CI time
 
-The clean-clone CI run of 81b017a took 1327 s (22.1 minutes) on 8 cores: the tests
-and `make layout` 63 s (42 s of it the control's flow), the whole circuit's rows
-1192 s, and the six cells' configurations 71 s. Single-thread time by bench, from
-each run folder's file times: keying 2193 s (9 runs, up to 311 s), tran 1618 s (20),
-duty 1363 s (60), push 1247 s (16), margin 1175 s (800), model 1074 s (16), ratio
-424 s (8), flow 44 s, the rest under 15 s, 9,164 s for the whole circuit, and 49 s
-each for the buffer's and the control's benches, about 9,260 s in all against the
-budget of 10,000 s.
+The clean-clone CI run of 052d724 took 1256 s (20.9 minutes) on 8 cores: the tests
+and `make layout` 54 s (34 s of it the control's flow), the whole circuit's rows
+1114 s, and the seven cells' configurations, the top's included, 87 s. Single-thread
+time by bench, from each run folder's file times: keying 2134 s (9 runs, up to
+305 s), tran 1537 s (20), push 1315 s (16), duty 1250 s (60), model 1014 s (16),
+margin 761 s (800), ratio 484 s (8), flow 41 s, the rest under 15 s, 8,559 s for the
+whole circuit, and 53 s for the buffer's bench, 51 s for the control's, 29 s for the
+top's and under 10 s for each other cell, about 8,700 s in all against the budget of
+10,000 s.
+
+The extracted top was timed first in the clean-clone CI run of f18e4a2, in which
+every simulation finished and the whole circuit's benches took about 8,230 s, but the
+keying post missed the bank's switch nodes under their flat names, so that run
+failed. With the estimated route loads, the run of 81b017a had taken 22.1 minutes and
+9,164 s for the whole circuit, so the top's flat extraction costs no more than the
+six blocks' netlists that it replaces.
 
 With the buffer, the keepers and the control extracted, the same benches first took
 9,770 s, 9,974 s and 10,077 s in three clean-clone runs (d5a3001, eb2869d and
@@ -163,13 +179,16 @@ push_pct by 0.06, so the steps stay.
 
 ### Cells
 
-Each of the six cells has its own configuration with DRC, LVS and rows on the cell
-alone. The figures are from the clean-clone CI run of 81b017a, on the extracted cells.
+The top and each of the six cells have their own configuration with DRC, LVS and rows
+on the cell alone, and the top's abstract is checked against its layout. The figures
+are from the clean-clone CI run of 052d724, on the extracted cells.
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
+| fantail | 163.6 × 104 µm | top_startup_margin | at least 1.5 | 3.01 at ss_hot, 31 nH, range 0 |
 | fantail_core | 19.96 × 19.76 µm | core_conductance | at least 2.13 mS | 2.78 mS at ss_hot |
 | fantail_tail | 45.12 × 11.1 µm | tail_current | 420 to 580 µA | 457 to 540 µA |
+| | | tail_settle | at most 100 ns from EN | 24.7 ns at ss_cold |
 | fantail_bank | 50.4 × 28.52 µm | bank_on_loss | at most 65 µS | 58.5 µS at ss_hot |
 | | | bank_step | 130 to 250 fF | 168.4 fF at ff_cold to 208.6 fF at ss_cold |
 | fantail_buf | 28.4 × 24.63 µm | buffer_duty_low, _high | 45 to 55 % | 49.83 % at ff_cold to 50.69 % at ss_hot |
@@ -189,7 +208,14 @@ and checks ENO, ENB and BANK_ON in each state. The control's die is set by the
 platform's power ring, which needs 17.5 µm of margin, and its TopMetal straps, which
 need a core of about 54 µm each way.
 
+The top's margin bench is the whole circuit's, at every corner with both ranges and
+coils and no mismatch. The tail's settling run drives EN through 1 kΩ with a 100 ps
+edge, with the reference sink enabled by the same edge, as the whole circuit's start-up
+bench does.
+
 The layouts, as `make layout` renders them:
+
+![whole IP](doc/fantail.png)
 
 | core | tail | bank |
 |---|---|---|
@@ -199,7 +225,9 @@ The layouts, as `make layout` renders them:
 |---|---|---|
 | ![buffer](doc/fantail_buf.png) | ![pin keepers](doc/fantail_keep.png) | ![control](doc/fantail_ctrl.png) |
 
-In the same run each cell's planted fault was caught there: core_well_tap (the PMOS
+In the same run each cell's planted fault was caught there: top_outputs_swapped (OUTP
+taken from the buffer's left chain and OUTN from its right) by the top's LVS,
+core_well_tap (the PMOS
 pair's well left without its tie to TAIL) by LVS, tail_mirror_units with a tail
 current of 274 to 324 µA, bank_mim_width (the switched MIMs drawn and netlisted with
 11.6 µm sides) with a step of 75.1 to 94.3 fF, buf_keeper_via (the Via2 to one keeper
@@ -208,11 +236,12 @@ drawn and netlisted 6 µm long instead of 60 µm) with a buffer load of 52.6 to
 71.3 µS. The keepers and the control have no fault of their own.
 
 The start-up bench holds the tank quiet with a 50 Ω bench resistor until the 1 mV
-seed, because the symmetric deck otherwise starts from round-off before the tail
-reaches 90 % (Design failures, "Round-off starts the tank before the seed"). Its
-pre-seed check reads the 10 ns before the seed, and the kick of the enable edge is
-printed apart as edge_kick_mv. With the seed coil's unequal shunt capacitances the
-same CI run gave 0.27 mV at the edge and 0.0058 mV before the seed at tt. The
+seed, because the symmetric deck otherwise starts from round-off before the tail is
+up (Design failures, "Round-off starts the tank before the seed"). The seed comes
+once the tail node has settled within 1 %. Its pre-seed check reads the 10 ns before
+the seed, and the kick of the enable edge is printed apart as edge_kick_mv. With the
+seed coil's unequal shunt capacitances the same CI run gave 0.26 mV at the edge and
+0.0022 mV before the seed at tt. The
 crossings of the ranges beyond the locked corners are recorded in
 `doc/crossings.rst`, where `make crossings` on the extracted core, tail and bank
 spread the carrier from -4.1 % to +5.5 %.
@@ -226,11 +255,12 @@ spread the carrier from -4.1 % to +5.5 %.
 layout`, then `signoff run` on every configuration in `signoff/`. `make layout`
 takes the control through the stock OpenROAD flow into `build/flow` (`flow/run.sh`,
 which fails if `spice/fantail_ctrl.sp` is not that run's netlist), draws the core,
-tail, bank, buffer and pin keepers and copies the control's final GDS into
-`build/gds`, renders `doc/fantail_*.png` (generated files, made by the layout
-scripts), extracts each cell with `signoff extract` into `build/magic`, and merges
-parallel fingers and folds the nets that touch only capacitors into `build/merged`
-(`python3 -m fantail.merge`). `make tables` writes the gm/ID tables under
+tail, bank, buffer and pin keepers, copies the control's final GDS into `build/gds`,
+places and wires the six into the top, writes the top's abstract into `build/lef`,
+renders `doc/fantail*.png` (generated files, made by the layout scripts), extracts
+each cell and the top with `signoff extract` into `build/magic`, and merges parallel
+fingers and folds the nets that touch only capacitors into `build/merged` (`python3
+-m fantail.merge`). `make tables` writes the gm/ID tables under
 `build/tables` and prints the core's stack budget. Outside CI, `make startup` and
 `make mc` run the start-up transient at every corner and the margin over 100
 mismatch samples at the slow corners, `make asymmetric` runs the start-up transient
@@ -276,13 +306,13 @@ and every open row and every part not built yet is listed with its reason in
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block, and `fantail.sp`, which wires them with the estimated wire loads of the routes between blocks; `fantail_ctrl.sp` is generated from the flow's netlist |
-| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, and one script that copies and renders the control's layout from the flow |
+| `spice/` | one subcircuit a block, and `fantail.sp`, which wires them; `fantail_ctrl.sp` is generated from the flow's netlist |
+| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, one script that copies and renders the control's layout from the flow, `fantail.py`, which places and wires the six blocks into the top, and `abstract.py`, which writes a cell's LEF abstract from its GDS |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
 | `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
 | `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the datasheet generator, and the gm/ID tables and their reader |
-| `signoff/` | the locked limits, the project's configurations (the whole circuit and each drawn cell) and the pending list |
+| `signoff/` | the locked limits, the project's configurations (the whole circuit, the top and each drawn cell) and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for their inputs and `tests/faults/` for planted faults |
 | `doc/` | the datasheet, the model, the design review table, the failure log, the crossings and the plots |
 
