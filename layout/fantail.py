@@ -101,18 +101,12 @@ def label(name, text, x, y, port=True):
     top.shapes(layout.layer(LAYERS[name], 2 if port else 25)).insert(pya.Text(text, snap(x), snap(y)))
 
 
-def place(cell, x, y, rotation=0):
+def place(cell, x, y):
     source = pya.Layout()
     source.read(f"build/gds/{cell}.gds")
     block = layout.create_cell(cell)
     block.copy_tree(source.cell(cell))
-    top.insert(pya.CellInstArray(block.cell_index(), pya.Trans(rotation, False, snap(x), snap(y))))
-
-
-def mirrored(function, *args):
-    """Draw on both sides of the axis; args are (x offsets from the axis, ...)."""
-    function(-1, *args)
-    function(1, *args)
+    top.insert(pya.CellInstArray(block.cell_index(), pya.Trans(snap(x), snap(y))))
 
 
 # blocks
@@ -124,7 +118,7 @@ place("fantail_tail", AXIS - 19.13, TAIL_Y)
 place("fantail_keep", KEEP_X, KEEP_Y)
 
 # tank pair
-# Each side is drawn once and mirrored, so LP and LN are equal in length and load.
+# Both sides come from one loop with the side's sign, so LP and LN are equal in length.
 for side, net in ((-1, "LP"), (1, "LN")):
     inner, outer = sorted((AXIS + side * TRUNK[0], AXIS + side * TRUNK[1]))
     box("TopMetal2", inner, BUF_Y + 13.08, outer, TOP)
@@ -157,7 +151,7 @@ label("Metal2", "TAIL", AXIS, CORE_Y + 19.0, port=False)
 # supplies
 box("TopMetal2", 86.86, VDD_STRAP[0], RIGHT, VDD_STRAP[1])
 box("TopMetal2", 79.86, VSS_STRAP[0], RIGHT, VSS_STRAP[1])
-box("TopMetal1", *VDD_TRUNK[:1], VDD_STRAP[0], VDD_TRUNK[1], TOP - 1.0)
+box("TopMetal1", VDD_TRUNK[0], VDD_STRAP[0], VDD_TRUNK[1], TOP - 1.0)
 box("TopMetal1", VSS_TRUNK[0], VDD_STRAP[0], VSS_TRUNK[1], TOP - 1.0)
 cuts("TopVia2", VDD_TRUNK[0], VDD_STRAP[0], VDD_TRUNK[1], VDD_STRAP[1])
 cuts("TopVia2", VSS_TRUNK[0], VSS_STRAP[0], VSS_TRUNK[1], VSS_STRAP[1])
