@@ -203,8 +203,10 @@ the smallest amplitude that the specification allows, through 515 Ω a side (hal
 31 nH tank's parallel loss) into the class-E loads, and reads its load across the
 tank from an AC run. The keepers' bench holds each pin at VDD through 1 kΩ, and at
 0.3 V. The control's bench drives EN, RANGE and KEY through 1 kΩ with 100 ps edges
-through eight input states, with the tail, bank, buffer and keepers as its loads,
-and checks ENO, ENB and BANK_ON in each state. The control's die is set by the
+through eight input states, with the tail, bank, buffer and keepers as its loads and
+the drawn top's route loads on ENO and ENB (16 and 6 fF, from the top's extraction),
+and checks ENO, ENB and BANK_ON in each state. Against the earlier estimates of 8 fF
+each, ctrl_delay moved by under 0.001 ns. The control's die is set by the
 platform's power ring, which needs 17.5 µm of margin, and its TopMetal straps, which
 need a core of about 54 µm each way.
 
