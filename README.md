@@ -135,7 +135,9 @@ time by bench, from each run folder's file times: keying 2134 s (9 runs, up to
 margin 761 s (800), ratio 484 s (8), flow 41 s, the rest under 15 s, 8,559 s for the
 whole circuit, and 53 s for the buffer's bench, 51 s for the control's, 29 s for the
 top's and under 10 s for each other cell, about 8,700 s in all against the budget of
-10,000 s.
+10,000 s. The clean-clone CI run of 3767ca2, which gave the same figures to the last
+digit, took 22.7 minutes and 9,225 s for the whole circuit, so the single-thread total
+still varies by several hundred seconds from run to run.
 
 The extracted top was timed first in the clean-clone CI run of f18e4a2, in which
 every simulation finished and the whole circuit's benches took about 8,230 s, but the
