@@ -117,8 +117,8 @@ simulated on the top's flat extraction, routes included, with the parallel finge
 of each transistor merged.
 
 The routes add 8.5 fF to LP and 8.9 fF to LN against VSS and the other nets, 1.3 fF
-across the tank and 1.4 fF to TAIL, beyond the blocks' own extractions (model bench
-in the |run|). The two sides differ by 0.4 fF, and the model takes their mean.
+across the tank and 1.4 fF to TAIL, beyond the blocks' own extractions (read from the
+extracted top by the model bench in the |run|). The two sides differ by 0.4 fF, and the model takes their mean.
 Against the estimated loads that they replace (8 fF a side, 2 fF across), the
 carrier rose by 0.03 % and the range ratio moved by under 0.0002 at every case, so
 the bank was not trimmed again.
@@ -279,8 +279,8 @@ host's sink off (|run|). The bank is held on while EN is low, whatever RANGE is,
 rest at VSS.
 
 A rising EN starts the tail and the core. The tail alone reaches 90 % of its
-current within 24.7 ns of the edge at worst over the corners (tail_settle, in the
-tail's own configuration, same run), and the tank reaches 90 % of its final
+current within 24.7 ns of the edge at worst over the corners (tail_settle, on the
+extracted tail in its own configuration, same run), and the tank reaches 90 % of its final
 amplitude within |startup_time| of the edge at worst over the corners in the |run|.
 
 RANGE low selects range 0, which gives 1.000 GHz with the 38 nH coil. RANGE high

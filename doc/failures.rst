@@ -379,7 +379,17 @@ Magic's own extraction of the top slowed its margin runs sixty-fold
 -------------------------------------------------------------------
 The top's configuration first simulated Magic's extraction, in which the control's
 881 filler cells leave 895 nets tied to ground through 1e15 ohm. Its 16 margin runs
-took 426 s against 7 s on the merged netlist, in which those nets are folded. The
-configuration now simulates the merged netlist, and `make layout` extracts the top
-with that entry cleared (`-D merged=`), because with it set `signoff extract` hands
-back the merged netlist itself.
+took 426 s against 7 s on the merged netlist, in which those nets are folded (scratch
+runs of the top's configuration on the working tree of f18e4a2). The configuration
+now simulates the merged netlist. With that entry set, `signoff extract` hands back
+the merged netlist itself, and the finger merge refused it, because its lines already
+carry m. `make layout` therefore extracts the top with the entry cleared
+(`-D merged=`).
+
+Keying measurement missed the switch nodes on the extracted top
+---------------------------------------------------------------
+signoff renames a deck's probes of the flat top (``v(xdut.xbank.sp)`` becomes
+``v(xdut.xbank_sp)``), but not the names that a post script looks for in the raw
+file, so every keying run of the clean-clone CI run of f18e4a2 simulated in full and
+then failed in ``fantail.keying`` on missing vectors. The measurement now takes each
+probe under either name, with a test.

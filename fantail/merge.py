@@ -69,21 +69,15 @@ def merge(lines):
             order.append(("line", line))
             continue
         name, drain, gate, source, bulk, model, parameters = device
-        # Magic writes identical devices of one net set as one line with m, each with the
-        # junctions of a single device
-        copies = value(parameters.get("m", "1"))
-        if copies != int(copies) or copies < 1 or value(parameters.get("ng", "1")) != 1:
-            raise ValueError(f"not a whole number of single fingers: {line.strip()}")
-        copies = int(copies)
-        parameters = {key: text for key, text in parameters.items() if key != "m"}
-        device = (name, drain, gate, source, bulk, model, parameters)
+        if value(parameters.get("m", "1")) != 1 or value(parameters.get("ng", "1")) != 1:
+            raise ValueError(f"not a single finger: {line.strip()}")
         fixed = tuple(sorted((key, text) for key, text in parameters.items() if key not in JUNCTION))
         key = (model, gate, bulk, frozenset((drain, source)), fixed)
         if key not in groups:
             groups[key] = {"first": device, "count": 0, "sums": {}}
             order.append(("group", key))
         group = groups[key]
-        group["count"] += copies
+        group["count"] += 1
         first_drain = group["first"][1]
         sides = {"d": "d", "s": "s"} if drain == first_drain else {"d": "s", "s": "d"}
         for side in ("d", "s"):
@@ -91,7 +85,7 @@ def merge(lines):
                 own = kind + side
                 if own in parameters:
                     target = kind + sides[side]
-                    group["sums"][target] = group["sums"].get(target, 0.0) + copies * value(parameters[own])
+                    group["sums"][target] = group["sums"].get(target, 0.0) + value(parameters[own])
 
     merged = []
     for kind, item in order:

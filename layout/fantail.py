@@ -1,11 +1,11 @@
 import os
 
 import pya
+from plot import render
 
 CELL = "fantail"
 GDS = f"build/gds/{CELL}.gds"
 PNG = f"doc/{CELL}.png"
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 
 LAYERS = {
     "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
@@ -295,11 +295,4 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 
 # plot
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-bbox = top.dbbox()
-view.save_image(PNG, 800, round(800 * bbox.height() / bbox.width()))
+render(GDS, PNG)

@@ -1,7 +1,8 @@
 import os
 
 import pya
-from pcells import kit
+import pcells  # noqa: F401  registers the kit's PCells
+from plot import render
 
 # device sizes, as in spice/fantail_bank.sp
 FIXED_SIDE = 3.0
@@ -385,11 +386,4 @@ os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/fantail_bank.gds")
 
 # picture
-view = pya.LayoutView()
-view.load_layout("build/gds/fantail_bank.gds")
-view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-os.makedirs("doc", exist_ok=True)
-bbox = top.dbbox()
-view.save_image("doc/fantail_bank.png", 800, int(800 * bbox.height() / bbox.width()) + 40)
+render("build/gds/fantail_bank.gds", "doc/fantail_bank.png", extra=40)

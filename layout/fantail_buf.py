@@ -1,7 +1,8 @@
 import os
 
 import pya
-from pcells import kit
+import pcells  # noqa: F401  registers the kit's PCells
+from plot import render
 
 CELL = "fantail_buf"
 GDS = f"build/gds/{CELL}.gds"
@@ -292,11 +293,4 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 
 # picture
-view = pya.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(PNG), exist_ok=True)
-bbox = top.dbbox()
-view.save_image(PNG, 800, int(800 * bbox.height() / bbox.width()) + 40)
+render(GDS, PNG, extra=40)

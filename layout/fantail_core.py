@@ -1,7 +1,8 @@
 import os
 
 import pya
-from pcells import kit
+import pcells  # noqa: F401  registers the kit's PCells
+from plot import render
 
 CELL = "fantail_core"
 
@@ -182,10 +183,5 @@ layout.cleanup()
 os.makedirs("build/gds", exist_ok=True)
 layout.write(f"build/gds/{CELL}.gds")
 
-view = pya.LayoutView()
-view.load_layout(f"build/gds/{CELL}.gds")
-view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-bbox = top.dbbox()
-view.save_image("doc/fantail_core.png", 800, round(800 * bbox.height() / bbox.width()))
+# picture
+render(f"build/gds/{CELL}.gds", "doc/fantail_core.png")

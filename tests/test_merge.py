@@ -64,21 +64,6 @@ def test_garbled_netlists_fail():
         merge(["X0 A B C D sg13_lv_nmos w=1u l=0.13u ng=2\n"])
 
 
-def test_a_line_of_copies_counts_each_copy():
-    lines = [
-        "X0 A G B VSS sg13_lv_nmos ad=1p pd=4u as=3p ps=8u w=1u l=0.13u m=2\n",
-        "X1 B G A VSS sg13_lv_nmos ad=2p pd=6u as=4p ps=10u w=1u l=0.13u\n",
-    ]
-    merged = devices(merge(lines))
-    nets, parameters = merged["X0"]
-    assert parameters["m"] == "3"
-    # A takes 1p twice and X1's 4p, B takes 3p twice and X1's 2p
-    assert value(parameters["ad"]) == pytest.approx(2e-12)
-    assert value(parameters["as"]) == pytest.approx(8e-12 / 3)
-    with pytest.raises(ValueError, match="single finger"):
-        merge(["X0 A B C D sg13_lv_nmos w=1u l=0.13u m=1.5\n"])
-
-
 def folded(text):
     lines, count = fold_floating(text.splitlines(keepends=True))
     caps = {}

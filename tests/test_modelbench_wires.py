@@ -52,16 +52,15 @@ def test_a_small_side_mismatch_passes(tmp_path):
     assert routes["route_side_ff"] == pytest.approx(8.2)
 
 
-def test_unequal_sides_fail(tmp_path):
-    path = variant(tmp_path, "Croute0 LP VSS 6f", "Croute0 LP VSS 7f")
-    with pytest.raises(modelbench.BenchError, match="9.000 fF on LP and 8.100 fF on LN"):
-        modelbench.route_loads(path)
-
-
-def test_a_negative_route_fails(tmp_path):
-    path = variant(tmp_path, "Croute7 TAIL VSS 4f", "Croute7 TAIL VSS 4f\nCroute9 TAIL VSS -7f")
-    with pytest.raises(modelbench.BenchError, match="TAIL comes out at -2.000 fF"):
-        modelbench.route_loads(path)
+@pytest.mark.parametrize("old, new, message", [
+    ("Croute0 LP VSS 6f", "Croute0 LP VSS 7f", "9.000 fF on LP and 8.100 fF on LN"),
+    ("Croute7 TAIL VSS 4f", "Croute7 TAIL VSS 4f\nCroute9 TAIL VSS -7f", "TAIL comes out at -2.000 fF"),
+    (".subckt fantail_tail VDD", ".subckt fantail_bias VDD", "no complete subcircuit fantail_tail"),
+    ("* core\n", "xcore TAIL LP LN VSS fantail_core\n", "flat extraction"),
+])
+def test_a_broken_netlist_fails(tmp_path, old, new, message):
+    with pytest.raises(modelbench.BenchError, match=message):
+        modelbench.route_loads(variant(tmp_path, old, new))
 
 
 def test_a_missing_top_names_the_file(tmp_path):
@@ -70,18 +69,6 @@ def test_a_missing_top_names_the_file(tmp_path):
     path.write_text(text[:text.index(".subckt fantail VDD")])
     with pytest.raises(modelbench.BenchError, match=f"{path} holds no subcircuit fantail"):
         modelbench.route_loads(str(path))
-
-
-def test_a_missing_block_fails(tmp_path):
-    path = variant(tmp_path, ".subckt fantail_tail VDD", ".subckt fantail_bias VDD")
-    with pytest.raises(modelbench.BenchError, match="no complete subcircuit fantail_tail"):
-        modelbench.route_loads(path)
-
-
-def test_a_hierarchical_top_fails(tmp_path):
-    path = variant(tmp_path, "* core\n", "xcore TAIL LP LN VSS fantail_core\n")
-    with pytest.raises(modelbench.BenchError, match="flat extraction"):
-        modelbench.route_loads(path)
 
 
 def test_a_top_without_tail_fails(tmp_path):

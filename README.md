@@ -104,7 +104,7 @@ circuit and run.
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
-24.7 ns at worst, at ss_cold.
+24.7 ns at worst, at ss_cold, on the extracted tail in the same CI run.
 
 The keying rows, also the project's own, hold at every corner with both coils and
 RANGE low, and at tt with 38 nH and RANGE high, over a pattern of 18 symbols whose
@@ -208,7 +208,8 @@ tank from an AC run. The keepers' bench holds each pin at VDD through 1 kΩ, and
 through eight input states, with the tail, bank, buffer and keepers as its loads and
 the drawn top's route loads on ENO and ENB (16 and 6 fF, from the top's extraction),
 and checks ENO, ENB and BANK_ON in each state. Against the earlier estimates of 8 fF
-each, ctrl_delay moved by under 0.001 ns. The control's die is set by the
+each, ctrl_delay on the extracted control moved by under 0.001 ns (clean-clone CI
+runs of 052d724 and 3767ca2). The control's die is set by the
 platform's power ring, which needs 17.5 µm of margin, and its TopMetal straps, which
 need a core of about 54 µm each way.
 
@@ -311,7 +312,7 @@ and every open row and every part not built yet is listed with its reason in
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `fantail.sp`, which wires them; `fantail_ctrl.sp` is generated from the flow's netlist |
-| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, one script that copies and renders the control's layout from the flow, `fantail.py`, which places and wires the six blocks into the top, and `abstract.py`, which writes a cell's LEF abstract from its GDS |
+| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, `plot.py`, which renders each cell's plot, one script that copies and renders the control's layout from the flow, `fantail.py`, which places and wires the six blocks into the top, and `abstract.py`, which writes a cell's LEF abstract from its GDS |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
 | `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
