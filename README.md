@@ -135,9 +135,12 @@ time by bench, from each run folder's file times: keying 2134 s (9 runs, up to
 margin 761 s (800), ratio 484 s (8), flow 41 s, the rest under 15 s, 8,559 s for the
 whole circuit, and 53 s for the buffer's bench, 51 s for the control's, 29 s for the
 top's and under 10 s for each other cell, about 8,700 s in all against the budget of
-10,000 s. The clean-clone CI run of 3767ca2, which gave the same figures to the last
-digit, took 22.7 minutes and 9,225 s for the whole circuit, so the single-thread total
-still varies by several hundred seconds from run to run.
+10,000 s. The clean-clone CI runs of 3767ca2 and 6497aa6, which gave the same figures
+to the last digit, took 22.7 and 23.1 minutes and 9,225 and 9,317 s for the whole
+circuit (6497aa6: keying 2427 s, tran 1551 s, duty 1501 s, push 1384 s, model 1055 s,
+margin 883 s, ratio 446 s, flow 44 s, and 159 s for the cells, about 9,480 s in all),
+so the single-thread total still varies by several hundred seconds from run to run
+and stands within about 5 % of the budget.
 
 The extracted top was timed first in the clean-clone CI run of f18e4a2, in which
 every simulation finished and the whole circuit's benches took about 8,230 s, but the
