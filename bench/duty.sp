@@ -21,14 +21,17 @@ xload_n outn 0 class_e_load vsup={vdd}
 * 0.2 V differential kick: 0.13 pC in 50 ps
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 with a 10 ps step. Halving the step moved the duty by under 0.02 %, 1.5 % of
+* its room (ss_cold and ss_hot, 31 nH, range 1).
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn)
-tran 2p 66n 0 5p
+tran 2p 66n 0 10p
 let mid = mean(v(vdd))/2
 
-* 25 periods from 40 ns on, once the kick has grown to full swing
+* 25 periods from 40 ns on, once the kick has grown to full swing. The duty still falls
+* slowly as the bias settles: read from 30 ns it would be 0.14 % higher at ss_cold, range 1.
 let rise_p1 = -1
 let rise_p26 = -1
 let fall_p1 = -1

@@ -1,4 +1,4 @@
-fantail keyed by a 20 Mbit/s NRZ pattern on KEY
+fantail keyed by a 40 Mbit/s NRZ pattern on KEY
 .param range_sel=0 coil_nh=38
 .include $ROOT/spice/fantail.sp
 .include $ROOT/bench/coil_pi.sp
@@ -27,13 +27,19 @@ xload_n outn 0 class_e_load vsup={vdd}
 * 0.2 V differential kick: 0.13 pC in 50 ps
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 with a 10 ps step. Halving the step moved keying_settle by +0.2 ns, under
+* a period, and every other figure by under 1 % of its room (ss_cold and ff_cold, 38 nH).
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(vdd) v(lp) v(ln) v(outp) v(outn) v(key) v(xdut.bank_on) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate) i(vsupply)
 
-* pattern, single and double symbols, eight rising and eight falling edges
-compose bits values 1 0 1 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0
+* pattern: a run of four symbols at each level, whose last 30 ns give the settled periods
+* after 100 ns in one state as the double symbols of the 20 Mbit/s pattern did, then single
+* and double symbols, eight rising and eight falling edges. Against that pattern at reltol
+* 1e-4, keying_settle moved from 11.43 to 11.33 ns at ss_cold and from 8.43 to 7.87 ns at
+* ff_cold (38 nH), and the shortest pulse by under 0.06 %.
+compose bits values 1 1 1 1 0 0 0 0 1 0 1 1 0 0 1 0 1 0 1 0 1 0 1 0
 * carrier octants in the order aimed at, at BANK_ON's mid-supply crossing; each edge aims at
 * the first octant of its direction not yet hit, so the first edge, whose lag is guessed, costs none
 compose rise_order values 0 5 2 7 4 1 6 3
@@ -41,7 +47,7 @@ compose fall_order values 4 1 6 3 0 5 2 7
 let rise_hit = vector(8)*0
 let fall_hit = vector(8)*0
 let t_first = 60n
-let t_symbol = 50n
+let t_symbol = 25n
 let symbols = length(bits)
 let t_end = t_first + symbols*t_symbol
 * from the start of the source ramp to BANK_ON at mid-supply, first guess, then as measured

@@ -29,7 +29,9 @@ set num_threads=1
 op
 let tail_vsd_v = v(vdd) - v(xdut.tail)
 echo "tail_vsd_v = $&tail_vsd_v"
-ac lin 1201 0.6e9 1.8e9
+* 5 MHz points: against 1 MHz, no margin of 100 samples at ss_hot, 31 nH, range 0 moved
+* by more than 0.0001
+ac lin 241 0.6e9 1.8e9
 let z_total = v(lp) - v(ln)
 let z_coil = v(ref_a) - v(ref_b)
 wrdata margin_ac.dat z_total z_coil

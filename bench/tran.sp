@@ -31,7 +31,9 @@ iseed ln lp pwl(0 0 {t_seed} 0 {t_seed+1p} {q_seed/20p} {t_seed+21p} {q_seed/20p
 * the tail reaches 90 %, and the seed would start nothing.
 bquiet lp ln i = v(lp,ln) * 20m * (time < {t_seed-10p} ? 1 : (time < {t_seed} ? ({t_seed} - time)/10p : 0))
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 with a 10 ps step. Halving the step moved the carrier by +0.12 % at tt with
+* 31 nH, a twelfth of its room, and every other figure by under 2 % of its room.
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(vdd) v(lp) v(ln) v(outp) v(outn) i(vsupply) v(coil_nh) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate) v(xdut.tail) v(xdut.xbuf.in_p) v(xdut.xbuf.first_p) v(xdut.xbuf.in_n) v(xdut.xbuf.first_n)
@@ -85,8 +87,10 @@ alterparam t_seed = $seed_at
 alterparam q_seed = 0.644f
 reset
 
-* measured run
-tran 2p 300n 0 20p
+* measured run. The windows start at 140 ns, 77 ns after the slowest 90 % point. Against
+* a 300 ns run read from 200 ns over 80 periods (ss_cold, 38 nH, range 1), the carrier
+* moved by 0.001 % and the amplitude by 0.02 mV.
+tran 2p 220n 0 10p
 let vd = v(lp) - v(ln)
 let vdabs = abs(vd)
 * the seed must dominate at release. The enable edge itself kicks the tank where the coil's
@@ -110,10 +114,10 @@ let hi_a = -1
 let lo_a = 1
 let hi_b = -1
 let lo_b = 1
-meas tran hi_a max vd from=200n to=250n
-meas tran lo_a min vd from=200n to=250n
-meas tran hi_b max vd from=250n to=300n
-meas tran lo_b min vd from=250n to=300n
+meas tran hi_a max vd from=140n to=180n
+meas tran lo_a min vd from=140n to=180n
+meas tran hi_b max vd from=180n to=220n
+meas tran lo_b min vd from=180n to=220n
 let amp_a = (hi_a - lo_a)/2
 let amp_b = (hi_b - lo_b)/2
 let amp = (amp_a + amp_b)/2
@@ -138,56 +142,56 @@ end
 let t90_ns = (t90 - 20n)*1e9
 echo "t90_ns = $&t90_ns"
 
-* carrier and duty, last 100 ns
+* carrier and duty, 40 periods from 160 ns
 let supply = mean(v(vdd))
 let mid = supply/2
 let coil = mean(v(coil_nh))
 let rise_p1 = -1
-let rise_p81 = -1
+let rise_p41 = -1
 let fall_p1 = -1
-let fall_p81 = -1
+let fall_p41 = -1
 let rise_n1 = -1
 let fall_n1 = -1
-let fall_n81 = -1
-let rise_n81 = -1
-meas tran rise_p1 when v(outp)=$&mid rise=1 from=200n
-meas tran rise_p81 when v(outp)=$&mid rise=81 from=200n
+let fall_n41 = -1
+let rise_n41 = -1
+meas tran rise_p1 when v(outp)=$&mid rise=1 from=160n
+meas tran rise_p41 when v(outp)=$&mid rise=41 from=160n
 meas tran fall_p1 when v(outp)=$&mid fall=1 from=$&rise_p1
-meas tran fall_p81 when v(outp)=$&mid fall=1 from=$&rise_p81
-meas tran rise_n1 when v(outn)=$&mid rise=1 from=200n
-meas tran rise_n81 when v(outn)=$&mid rise=81 from=200n
+meas tran fall_p41 when v(outp)=$&mid fall=1 from=$&rise_p41
+meas tran rise_n1 when v(outn)=$&mid rise=1 from=160n
+meas tran rise_n41 when v(outn)=$&mid rise=41 from=160n
 meas tran fall_n1 when v(outn)=$&mid fall=1 from=$&rise_n1
-meas tran fall_n81 when v(outn)=$&mid fall=1 from=$&rise_n81
-if rise_p1 < 0 | rise_p81 < 0 | fall_p1 < 0 | fall_p81 < 0
+meas tran fall_n41 when v(outn)=$&mid fall=1 from=$&rise_n41
+if rise_p1 < 0 | rise_p41 < 0 | fall_p1 < 0 | fall_p41 < 0
   echo "tran: OUTP does not toggle"
   quit 1
 end
-if rise_n1 < 0 | rise_n81 < 0 | fall_n1 < 0 | fall_n81 < 0
+if rise_n1 < 0 | rise_n41 < 0 | fall_n1 < 0 | fall_n41 < 0
   echo "tran: OUTN does not toggle"
   quit 1
 end
-let period = (rise_p81 - rise_p1)/80
+let period = (rise_p41 - rise_p1)/40
 let fout = 1/period
 let f_design = 1e9*sqrt(38/coil)
 let fout_ghz = fout/1e9
 let fout_err_pct = (fout/f_design - 1)*100
-let duty_pct = 50*((fall_p1 - rise_p1) + (fall_p81 - rise_p81))/period
-let period_n = (rise_n81 - rise_n1)/80
-let duty_n_pct = 50*((fall_n1 - rise_n1) + (fall_n81 - rise_n81))/period_n
+let duty_pct = 50*((fall_p1 - rise_p1) + (fall_p41 - rise_p41))/period
+let period_n = (rise_n41 - rise_n1)/40
+let duty_n_pct = 50*((fall_n1 - rise_n1) + (fall_n41 - rise_n41))/period_n
 echo "fout_ghz = $&fout_ghz"
 echo "fout_err_pct = $&fout_err_pct"
 echo "duty_pct = $&duty_pct"
 echo "duty_n_pct = $&duty_n_pct"
 
-* output levels, last 100 ns
+* output levels, last 80 ns
 let outp_hi = -10
 let outp_lo = 10
 let outn_hi = -10
 let outn_lo = 10
-meas tran outp_hi max v(outp) from=200n to=300n
-meas tran outp_lo min v(outp) from=200n to=300n
-meas tran outn_hi max v(outn) from=200n to=300n
-meas tran outn_lo min v(outn) from=200n to=300n
+meas tran outp_hi max v(outp) from=140n to=220n
+meas tran outp_lo min v(outp) from=140n to=220n
+meas tran outn_hi max v(outn) from=140n to=220n
+meas tran outn_lo min v(outn) from=140n to=220n
 if outp_hi < -5 | outp_lo > 5 | outn_hi < -5 | outn_lo > 5
   echo "tran: output levels not measured"
   quit 1
@@ -197,9 +201,9 @@ let out_low_pct = 50*(outp_lo + outn_lo + abs(outp_lo - outn_lo))/supply
 echo "out_high_pct = $&out_high_pct"
 echo "out_low_pct = $&out_low_pct"
 
-* supply power, last 100 ns
+* supply power, last 80 ns
 let supply_current = 1
-meas tran supply_current avg i(vsupply) from=200n to=300n
+meas tran supply_current avg i(vsupply) from=140n to=220n
 if supply_current > 0
   echo "tran: supply current not measured"
   quit 1
