@@ -27,9 +27,10 @@ xload_n outn 0 class_e_load vsup={vdd}
 * 0.2 V differential kick: 0.13 pC in 50 ps
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
-* reltol 1e-3 with a 10 ps step. Halving the step moved keying_settle by +0.2 ns, under
-* a period, and every other figure by under 1 % of its room (ss_cold and ff_cold, 38 nH).
-.option method=gear reltol=1e-3
+* trapezoidal steps of up to 20 ps at reltol 1e-3. Halving the step moved keying_settle by
+* +0.09 ns at ss_cold and -0.8 ns at ff_cold, where one more period fell inside the band,
+* and every other figure by under 1 % of its room (38 nH).
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(vdd) v(lp) v(ln) v(outp) v(outn) v(key) v(xdut.bank_on) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate) i(vsupply)
@@ -57,7 +58,7 @@ let level = 0
 
 let t_stop = t_first - 3n
 stop when time > $&t_stop
-tran 2p $&t_end 0 10p
+tran 2p $&t_end 0 20p
 
 let k = 0
 while k < symbols

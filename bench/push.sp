@@ -23,12 +23,12 @@ xload_n outn 0 class_e_load vsup={vdd}
 * 0.2 V differential kick: 0.13 pC in 50 ps
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
-* reltol 1e-3 with a 10 ps step. Halving the step moved push_pct by +0.009, 1.5 % of its
-* room (ss_cold, 38 nH, range 1). Each supply gets a fresh kick, because a supply step
+* trapezoidal steps of up to 20 ps at reltol 1e-3. Halving the step moved push_pct by
+* +0.011, 1.8 % of its room (ss_cold, 38 nH, range 1). Each supply gets a fresh kick, because a supply step
 * saves little: in range 0 the carrier came within 30 ppm of its settled value 40 ns after
 * a step against about 47 ns after a kick, and in range 1 the bank's mid-supply node
 * follows the step with a time constant near 30 ns.
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(lp) v(ln) v(xdut.xbank.sp) v(xdut.xbank.sn) v(xdut.xbank.gate)
@@ -38,7 +38,7 @@ let switch_vmax_v = 0
 foreach supply 1.08 1.20 1.32
   alterparam vsup = $supply
   reset
-  tran 2p 80n 0 10p
+  tran 2p 80n 0 20p
   let vd = v(lp) - v(ln)
   * 20 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
   * over another 100 ns, which moves push_pct by under 0.002. 40 periods moved it by

@@ -22,9 +22,9 @@ xload_n outn 0 class_e_load vsup={vdd}
 * 0.2 V differential kick: 0.13 pC in 50 ps
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
-* reltol 1e-3 with a 10 ps step. Halving the step moved the ratio by at most +0.00025,
-* 1.1 % of its room (ff_cold with 38 nH, ss_hot with 31 nH).
-.option method=gear reltol=1e-3
+* trapezoidal steps of up to 20 ps at reltol 1e-3. Halving the step moved the ratio by at
+* most +0.0004, 1.8 % of its room (ff_cold with 38 nH, ss_hot with 31 nH).
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(lp) v(ln)
@@ -33,7 +33,7 @@ let index = 0
 foreach drive 0 1
   alterparam range_drive = $drive
   reset
-  tran 2p 80n 0 10p
+  tran 2p 80n 0 20p
   let vd = v(lp) - v(ln)
   * 20 periods from 55 ns on. Range 1 then still runs up to 70 ppm slow and settles
   * over another 100 ns, which moves the ratio by under 1e-4.

@@ -753,7 +753,7 @@ def build(options):
         print(f"datasheet: {options.run_dir} has no spec/model, so no phase-noise plot is made", file=sys.stderr)
     if with_keying:
         plots.append(("datasheet_keying.png",
-                      f"OUTP frequency period by period over the 20 Mbit/s pattern, and the bank switch nodes "
+                      f"OUTP frequency period by period over the 40 Mbit/s pattern, and the bank switch nodes "
                       f"at the opening that takes them lowest, at {describe(keying_case)} "
                       f"(keying bench, {source}, {run_name})."))
     else:

@@ -3,9 +3,7 @@
 import os
 import sys
 
-import numpy as np
-
-from fantail.wrdata import read_two_complex
+from fantail.wrdata import parse_two_complex
 
 
 def read_admittances(path):
@@ -14,8 +12,10 @@ def read_admittances(path):
     Each impedance in the file is the differential voltage for 1 A driven across
     the tank: Z_total first, then Z_coil.
     """
-    frequency, total, coil = read_two_complex(path)
-    return frequency, 1 / total, 1 / coil
+    frequency, total, coil = parse_two_complex(path)
+    if 0 in total or 0 in coil:
+        raise ValueError(f"{path}: an impedance is zero")
+    return frequency, [1 / value for value in total], [1 / value for value in coil]
 
 
 def tank_margin(frequency, total, coil):
@@ -23,16 +23,16 @@ def tank_margin(frequency, total, coil):
 
     Y_core = Y_total - Y_coil, and margin = -Re(Y_core) / Re(Y_coil) there.
     """
-    susceptance = total.imag
-    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
-    if rising.size == 0:
+    susceptance = [value.imag for value in total]
+    rising = [k for k in range(len(susceptance) - 1) if susceptance[k] < 0 <= susceptance[k + 1]]
+    if not rising:
         raise ValueError("Im(Y) never rises through zero in the sweep")
     k = rising[0]
     share = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
     f_tank = frequency[k] + share * (frequency[k + 1] - frequency[k])
-    core = total - coil
-    core_conductance = core.real[k] + share * (core.real[k + 1] - core.real[k])
-    coil_conductance = coil.real[k] + share * (coil.real[k + 1] - coil.real[k])
+    core = [(total[n] - coil[n]).real for n in (k, k + 1)]
+    core_conductance = core[0] + share * (core[1] - core[0])
+    coil_conductance = coil[k].real + share * (coil[k + 1].real - coil[k].real)
     if coil_conductance <= 0:
         raise ValueError("the coil shows no loss at the tank frequency")
     return -core_conductance / coil_conductance, f_tank

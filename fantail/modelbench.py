@@ -20,9 +20,10 @@ from fantail.wrdata import read_two_complex
 
 AMPLITUDES = [0.02, 0.2, 0.4] + [round(0.1 * k, 1) for k in range(5, 13)] + [1.4, 1.6, 1.8]
 DRIVE_NS = 20
-# Drive and circuit runs at reltol 1e-3, 5 and 10 ps. Against reltol 1e-4 with 2 and 5 ps,
-# the model's frequency moved by -0.02 % and f_err_pct by +0.09 (ss_cold and ff_cold,
-# 38 nH, range 1).
+# Drive runs by gear with 5 ps steps and the circuit run by trapezoidal steps of up to
+# 20 ps, both at reltol 1e-3. Against reltol 1e-4 with gear's 2 and 5 ps, the model's
+# frequency moved by -0.02 % and f_err_pct by up to +0.11 (ss_cold and ff_cold, 38 nH,
+# range 1).
 DRIVE_STEP_PS = 5
 FOURIER_PERIODS = 8
 HARMONICS = (3, 5)
@@ -395,11 +396,11 @@ def circuit_deck(environment, root, range_sel, coil_nh):
         "xload_n outn 0 class_e_load vsup={vdd}",
         "* 0.2 V differential kick",
         "ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)",
-        ".option method=gear reltol=1e-3",
+        ".option method=trap reltol=1e-3",
         ".control",
         "set num_threads=1",
         "save v(lp) v(ln)",
-        "tran 2p 100n 0 10p",
+        "tran 2p 100n 0 20p",
         "let vd = v(lp) - v(ln)",
         "let first = -1",
         "let last = -1",
