@@ -21,13 +21,15 @@ xload_n outn 0 class_e_load vsup={vdd}
 * 0.2 V differential kick: 0.13 pC in 50 ps
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
-* trapezoidal steps of up to 20 ps at reltol 1e-3. Halving the step moved the duty by
-* 0.03 % at ss_cold and 0.08 % at ff_cold, 7 % of the rows' least room (31 nH, range 1).
+* trapezoidal steps of up to 10 ps at reltol 1e-3. Halving the step moved the duty by under
+* 0.01 %, 1 % of the rows' least room (ss_hot, sample 7, and ss_cold, sample 10, with
+* 31 nH and range 1; ff_cold, sample 9, range 0). With 20 ps, sample 10 read 0.4 % high,
+* because each duty comes from two edge pairs whose crossings are interpolated.
 .option method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn)
-tran 2p 66n 0 20p
+tran 2p 66n 0 10p
 let mid = mean(v(vdd))/2
 
 * 25 periods from 40 ns on, once the kick has grown to full swing. The duty still falls

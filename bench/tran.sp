@@ -31,9 +31,9 @@ iseed ln lp pwl(0 0 {t_seed} 0 {t_seed+1p} {q_seed/20p} {t_seed+21p} {q_seed/20p
 * the tail reaches 90 %, and the seed would start nothing.
 bquiet lp ln i = v(lp,ln) * 20m * (time < {t_seed-10p} ? 1 : (time < {t_seed} ? ({t_seed} - time)/10p : 0))
 
-* trapezoidal steps of up to 20 ps at reltol 1e-3. Halving the step moved the carrier by
-* +0.13 % at tt with 31 nH, an eleventh of its room, and every other figure by under 4 % of
-* its room (tt with 31 nH, ss_cold with 38 nH, range 0).
+* trapezoidal steps of up to 10 ps at reltol 1e-3. Halving the step moved the carrier by
+* +0.03 % and every other figure by under 2 % of its room (tt with 31 nH, ss_cold with
+* 38 nH, range 0). With 20 ps a duty read from two edge pairs can be off by 0.4 %.
 .option method=trap reltol=1e-3
 .control
 set num_threads=1
@@ -91,7 +91,7 @@ reset
 * measured run. The windows start at 140 ns, 77 ns after the slowest 90 % point. Against
 * a 300 ns run read from 200 ns over 80 periods (ss_cold, 38 nH, range 1), the carrier
 * moved by 0.001 % and the amplitude by 0.02 mV.
-tran 2p 220n 0 20p
+tran 2p 220n 0 10p
 let vd = v(lp) - v(ln)
 let vdabs = abs(vd)
 * the seed must dominate at release. The enable edge itself kicks the tank where the coil's
