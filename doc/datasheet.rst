@@ -295,7 +295,7 @@ Keying
 KEY carries backward-telemetry data to the range bank. While EN is high the bank
 follows RANGE XOR KEY, so with RANGE low a high KEY selects range 1, and with RANGE
 high it selects range 0. The data is binary FSK with a frequency step equal to the
-range ratio, at 20 Mbit/s NRZ, and a reader decodes it by timing carrier periods.
+range ratio, at 40 Mbit/s NRZ, and a reader decodes it by timing carrier periods.
 KEY is asynchronous to the carrier, and an edge may fall at any phase. With EN low,
 KEY has no effect and the idle current is unchanged whether KEY is low or high.
 
@@ -306,7 +306,7 @@ KEY has no effect and the idle current is unchanged whether KEY is low or high.
    * - Parameter
      - Value
    * - data rate
-     - 20 Mbit/s NRZ, 50 ns symbols
+     - 40 Mbit/s NRZ, 25 ns symbols
    * - settling, KEY edge at the pin to the carrier within 0.5 % of the symbol's
        settled frequency
      - |keying_settle| at worst
@@ -315,7 +315,7 @@ KEY has no effect and the idle current is unchanged whether KEY is low or high.
    * - shortest OUTP or OUTN pulse, in percent of the shorter settled period
      - |keying_min_pulse|
    * - supply power while keying at tt
-     - |keying_power| at worst, 45.5 pJ a bit with 38 nH (|run|)
+     - |keying_power| at worst, 23.1 pJ a bit with 38 nH (|run|)
    * - lowest bank switch node
      - |keying_switch_node|
    * - largest voltage across the bank switch
@@ -329,7 +329,8 @@ delay of 0.5 ns (ff_cold) to 1.2 ns (ss_cold) and ramps down over about 1 ns, so
 switch lets go over several carrier periods. A closing lowers the nodes through
 weak pull-downs over a few ns, which keeps the step out of the buffer's
 single-ended chains. These timings come from scratch runs of a short keyed deck
-on schematics at the four corners, which are not kept. The keying rows are judged on a pattern of 18 symbols with
+on schematics at the four corners, which are not kept. The keying rows are judged on a pattern of 24 symbols,
+a run of four at each level, whose last 30 ns give the two settled frequencies, then
 single and double symbols, whose edges put BANK_ON in each of the eight octants of
 the carrier, for openings and closings apart, at every corner with both coils and
 RANGE low, and at tt with 38 nH and RANGE high. The settling is mostly the

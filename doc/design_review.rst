@@ -6,8 +6,9 @@ table keeps each finding that held, with the fix adopted and the test or run tha
 covers it today. Findings S1 and S2 come from a second reading of the plan, L1 to
 L5 from a review of the first whole circuit, read from its netlists and from
 waveforms rerun at the slow corners, L6 to L9 from a review of the signed-off
-circuit, K1 to K4 from a review of the plan of the keying mode, and M1 to M3 from a
-review of the keying mode as built. Where no test covers a finding yet, the table says so,
+circuit, K1 to K4 from a review of the plan of the keying mode, M1 to M3 from a
+review of the keying mode as built, N5 from a review of the drawn IP and C5 from a
+review of the plan that followed it. Where no test covers a finding yet, the table says so,
 and where a row of the specification is unmet, it is listed in ``signoff/pending``.
 
 .. list-table::
@@ -220,7 +221,7 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        bank_on_loss row cover the bank's new loading.
    * - K2
      - A 50 ns symbol puts every KEY edge at about one carrier phase, so the keying
-       rows would see one phase.
+       rows would see one phase. The same holds for the 25 ns symbols of 40 Mbit/s.
      - Serious
      - The keying bench stops before each edge, reads the carrier's phase and moves the
        edge by less than a period so that BANK_ON crosses mid-supply in the centre of
@@ -298,3 +299,29 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - bank_step at every corner; the fault bank_mim_width in the bank's configuration.
        The buffer's two faults are aimed the same way, at its LVS and at buffer_load
        (14 s for both in the clean-clone CI run of 81b017a).
+   * - N5
+     - A clean clone of 15a5c26 took 43.0 minutes and 18,187 s of CPU on an 8-core
+       machine of this project's kind that is slower per core, and 130.8 minutes when
+       held to two cores, against CI's 120.
+     - Serious
+     - Transient benches by trapezoidal steps at reltol 1e-3 (10 ps where a figure is
+       read from interpolated output edges, 20 ps elsewhere), keying at 40 Mbit/s with
+       four-symbol runs for the settled periods, a 220 ns measured start-up run, and
+       a lighter margin sweep and post, each with its A/B in the bench's deck. Every
+       row judges as many values as before.
+     - Side by side in one session, the whole circuit's single-thread time fell from
+       9,429 s (15a5c26) to 4,016 s (08615bd), 42.6 %. The clean-clone CI run of
+       08615bd held to two cores took 37.0 minutes.
+   * - C5
+     - One start per case reaches only push, ratio and duty, and saves at most about
+       2,400 s, because in range 1 a supply step moves the bank's mid-supply node,
+       which the switch nodes follow over about 30 ns, and keying and tran hold 42 %
+       of the time.
+     - Serious
+     - The target was set at 60 % of 15a5c26's single-thread time, with levers on
+       keying and tran, and fresh starts kept where a step settles slower. In range 0
+       the carrier came within 30 ppm of its settled value 40 ns after a supply step
+       against about 47 ns after a kick (ss_cold and ff_cold, 38 nH), which would save
+       under a tenth of a push run, so push keeps a fresh kick for each supply.
+     - The push deck's comment, and the side-by-side times under N5. The sequencer's
+       device count is not stated yet, because it is not built.

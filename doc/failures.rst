@@ -393,3 +393,15 @@ signoff renames a deck's probes of the flat top (``v(xdut.xbank.sp)`` becomes
 file, so every keying run of the clean-clone CI run of f18e4a2 simulated in full and
 then failed in ``fantail.keying`` on missing vectors. The measurement now takes each
 probe under either name, with a test.
+
+Duty read from 20 ps trapezoidal steps
+--------------------------------------
+With trapezoidal steps of up to 20 ps in every transient bench (the side-by-side run of
+71ea4b6), duty_mismatch_high read 52.94 % at ss_cold, 31 nH, range 1, sample 10,
+against 52.53 % with steps of 10 ps and 52.54 % with gear steps of 2.5 ps at reltol
+1e-4 (scratch reruns of that run folder). Each duty comes from two pairs of output
+edges, and a 20 ps step can leave a crossing interpolated on the wrong part of an edge
+that lasts about as long. The tran and duty benches went back to 10 ps, under which
+halving the step moves every duty by under 0.01 %. The same comparison showed that
+the gear steps of up to 20 ps in the tran bench before it read the carrier about 0.1 %
+low.

@@ -10,7 +10,7 @@ n-well tied to the tail so that it has no body effect at 1.08 V and -20 °C. A
 MIM bank switched by an NMOS selects range 0 (1.000 GHz with 38 nH) or range 1
 (1.15 times that), and a self-biased inverter buffer turns the tank swing into
 complementary CMOS outputs for the class-E driver's inverters. A KEY pin keys the
-bank at 20 Mbit/s for backward telemetry, selecting the other range while it is high.
+bank at 40 Mbit/s for backward telemetry, selecting the other range while it is high.
 The IP is one drawn cell, `fantail`, of 163.6 × 104 µm, with the coil pads and the
 logic pins on its top edge, the outputs on its bottom edge and the supplies on
 TopMetal2 straps (`doc/datasheet.rst`, "Layout").
@@ -34,11 +34,11 @@ TopMetal2 straps (`doc/datasheet.rst`, "Layout").
 
 ## Results
 
-Figures from the clean-clone CI run of commit 052d724 on 2026-12-24 (`.ci/run`,
+Figures from the clean-clone CI run of commit 08615bd on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
-clone). It gave SIGNOFF PASS for the whole circuit, for the top and for each of the
-six cells, and took 20.9 minutes on 8 cores, of which the whole circuit's rows took
-1113 s (see "CI time" below). The whole IP is drawn as one cell (`layout/fantail.py`),
+clone), held to two of the machine's cores. It gave SIGNOFF PASS for the whole
+circuit, for the top and for each of the six cells, and took 37.0 minutes (see "CI
+time" below). The whole IP is drawn as one cell (`layout/fantail.py`),
 the control as the stock OpenROAD flow's final layout of its RTL, and every bench of
 the whole circuit simulates the top's flat extraction, routes included, with the
 parallel fingers of each transistor merged into one multiplied device. signoff still
@@ -46,25 +46,32 @@ labels the transistor rows "met on the schematic", because the benches' class-E 
 the kit's sg13g2_inv_8, is simulated from the kit's netlist with no layout. The
 datasheet (`doc/datasheet.rst`) holds the same run's full table and plots.
 
-Against the run of 81b017a, in which the routes between the blocks were estimated
-loads, the carrier moved by +0.03 % in every case and the range ratio by at most
-0.0002, so the fixed MIM and the switched MIMs were not trimmed again. The ratio's
-spread of 1.120 to 1.177 is still centred on 1.15 within 0.002. The start-up times
-grew by 1.5 to 4.5 ns, because the seed now waits for the tail node to settle within
-1 % instead of for 90 % of the tail current, which the extracted top has no element
-to read through.
+The circuit is that of 15a5c26. Its benches now integrate by trapezoidal steps at
+reltol 1e-3 instead of gear steps at reltol 1e-4, and the keying pattern runs at
+40 Mbit/s, which cut their single-thread time to 43 % (see "CI time"). Against the
+run of 15a5c26 every row judges as many values as before, and the figures moved as
+follows. The carrier reads up to 0.11 % higher (carrier_frequency +1.47 to +1.57 %),
+because gear's 20 ps steps read it low, and halving the new steps moves it by
+0.03 %. The model's kicked transient, at 20 ps, reads its carrier up to 0.15 % lower,
+which took model_frequency from +0.60 to +0.71 %. The range ratio and supply_pushing
+moved by under 0.0005 and 0.017. The outputs' peaks and troughs moved by up to
+0.5 % of VDD, where a step falls on each edge's overshoot. The keying figures come
+from a new pattern of twice the rate, so each symbol's settling now ends before the
+next edge on fewer periods: keying_settle moved by up to +1.3 ns (tt, 31 nH) with its
+worst case unchanged at 11.4 ns, and keying_power rose by up to 0.005 mW. Each
+bench's deck gives the A/B behind its step.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
 | startup_margin | at least 1.5 | 2.86 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted top | met |
 | startup_time | at most 500 ns | 43.1 ns | ss_hot, 31 nH, range 0 | extracted top | met |
 | amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted top | met |
-| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.177) | ff_cold, 38 nH | extracted top | met |
-| supply_pushing | at most 3 % | 2.36 % | ss_cold, 38 nH, range 1 | extracted top | met |
+| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.176) | ff_cold, 38 nH | extracted top | met |
+| supply_pushing | at most 3 % | 2.34 % | ss_cold, 38 nH, range 1 | extracted top | met |
 | supply_power | at most 1.2 mW | 0.971 mW | tt, 31 nH, range 1 | extracted top | met |
-| model_frequency | within ±2 % | +0.60 % (least -0.29 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
+| model_frequency | within ±2 % | +0.71 % (least -0.22 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +1.47 % (38 nH: -0.31 %) | tt, 31 nH | extracted top | met |
+| carrier_frequency | within ±3 % | +1.57 % (38 nH: -0.24 %) | tt, 31 nH | extracted top | met |
 | output_duty | 45 to 55 % | 52.6 % | ss_hot, 31 nH, range 1 | extracted top | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
@@ -89,37 +96,37 @@ circuit and run.
 | idle_current | at most 1 µA at tt | 0.018 µA | tt, KEY low and high | met |
 | power_up_current | at most 1 µA at tt | 0.019 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
-| switch_voltage | at most 1.5 V | 1.430 V | ff_cold, 38 nH, range 1 | met |
+| switch_voltage | at most 1.5 V | 1.429 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 103.5 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -1.4 % | ss_hot, 31 nH, range 1 | met |
-| output_duty_n | 45 to 55 % | 52.52 % | ss_hot, 31 nH, range 1 | met |
-| buffer_bias_settle | at most 100 ns from EN | 38.0 ns | ss_cold, 31 nH | met |
+| output_high (peak) | at least 90 % of VDD | 103.7 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -1.7 % | ss_hot, 31 nH, range 1 | met |
+| output_duty_n | 45 to 55 % | 52.54 % | ss_hot, 31 nH, range 1 | met |
+| buffer_bias_settle | at most 100 ns from EN | 38.0 ns | ss_cold, 38 nH | met |
 | buffer_bias_margin | at least 60 degrees | 86.4 | ss_cold, 31 nH, range 0 | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.27 to 53.83 % | ss_cold and ss_hot, 31 nH | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.27 to 53.82 % | ss_cold and ss_hot, 31 nH | met |
 | asymmetric_startup_time | at most 500 ns | 39.9 ns | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_amplitude | at least 300 mV | 687 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +1.48 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.95 to 51.32 % | ss_cold, 38 nH, seed coil's shunts | met |
+| asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.59 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.93 to 51.36 % | ss_cold, 38 nH, seed coil's shunts | met |
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
 24.7 ns at worst, at ss_cold, on the extracted tail in the same CI run.
 
 The keying rows, also the project's own, hold at every corner with both coils and
-RANGE low, and at tt with 38 nH and RANGE high, over a pattern of 18 symbols whose
-edges put BANK_ON in each carrier octant for openings and closings apart, on the
-extracted top, in the same CI run.
+RANGE low, and at tt with 38 nH and RANGE high, over a 40 Mbit/s pattern of 24
+symbols whose edges put BANK_ON in each carrier octant for openings and closings apart,
+on the extracted top, in the same CI run.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | keying_bit_errors | at most 0 | 0 | every case | met |
 | keying_settle | at most 15 ns | 11.4 ns | ss_cold, 38 nH | met |
-| keying_min_pulse | at least 40 % | 44.3 % | ss_cold, 31 nH | met |
+| keying_min_pulse | at least 40 % | 44.2 % | ss_cold, 31 nH | met |
 | keying_switch_node | at least -0.3 V | -0.057 V | ff_cold, 38 nH | met |
 | keying_switch_voltage | at most 1.5 V | 1.417 V | ff_cold, 38 nH | met |
-| keying_amplitude | at least 300 mV | 575 mV | ss_cold, 31 nH | met |
-| keying_power | at most 1.2 mW at tt | 0.957 mW | tt, 31 nH | met |
+| keying_amplitude | at least 300 mV | 580 mV | ss_cold, 31 nH | met |
+| keying_power | at most 1.2 mW at tt | 0.962 mW | tt, 31 nH | met |
 
 The planted faults were caught in the same run: ctrl_bank_hold gave 126 failures in
 logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. Each
@@ -127,20 +134,44 @@ cell's faults are caught in its own configuration (below).
 
 ### CI time
 
-The clean-clone CI run of 052d724 took 1256 s (20.9 minutes) on 8 cores: the tests
-and `make layout` 54 s (34 s of it the control's flow), the whole circuit's rows
-1114 s, and the seven cells' configurations, the top's included, 87 s. Single-thread
-time by bench, from each run folder's file times: keying 2134 s (9 runs, up to
-305 s), tran 1537 s (20), push 1315 s (16), duty 1250 s (60), model 1014 s (16),
-margin 761 s (800), ratio 484 s (8), flow 41 s, the rest under 15 s, 8,559 s for the
-whole circuit, and 53 s for the buffer's bench, 51 s for the control's, 29 s for the
-top's and under 10 s for each other cell, about 8,700 s in all against the budget of
-10,000 s. The clean-clone CI runs of 3767ca2 and 6497aa6, which gave the same figures
-to the last digit, took 22.7 and 23.1 minutes and 9,225 and 9,317 s for the whole
-circuit (6497aa6: keying 2427 s, tran 1551 s, duty 1501 s, push 1384 s, model 1055 s,
-margin 883 s, ratio 446 s, flow 44 s, and 159 s for the cells, about 9,480 s in all),
-so the single-thread total still varies by several hundred seconds from run to run
-and stands within about 5 % of the budget.
+The whole circuit's benches were timed side by side in one session on one 8-core
+machine with nothing else running, a clean clone of 15a5c26 first and then one of
+each new head in turn, each with `make layout` and then `signoff run
+signoff/fantail.toml`. A bench's single-thread
+time is the sum of its run folders' spans from their file times, one ngspice thread a
+run.
+
+| bench | runs | 15a5c26 | 08615bd |
+|---|---|---|---|
+| keying | 9 | 2,421 s | 619 s |
+| tran | 20 | 1,651 s | 773 s |
+| duty | 60 | 1,576 s | 723 s |
+| push | 16 | 1,339 s | 436 s |
+| model | 16 | 1,100 s | 401 s |
+| margin | 800 | 806 s | 855 s |
+| ratio | 8 | 465 s | 139 s |
+| flow | 1 | 47 s | 46 s |
+| loop, power_up, idle, logic | 15 | 26 s | 23 s |
+| whole circuit | | 9,429 s | 4,016 s (42.6 %) |
+
+The whole circuit's rows took 1236 and 530 s of wall time. The cut comes from three
+changes, each with the A/B of its step or window in the bench's deck. The transients
+integrate by trapezoidal steps at reltol 1e-3, of at most 10 ps where a figure is
+read from interpolated output edges (tran, duty) and 20 ps elsewhere (keying, push,
+ratio and the model's kicked run), in place of gear steps at reltol 1e-4. The keying
+pattern runs at 40 Mbit/s, 660 ns a run instead of 960, and the tran bench's measured
+run is 220 ns instead of 300. The margin's sweep has 5 MHz points and its post reads
+them without NumPy, but its 800 runs are bound by ngspice's start, about 0.7 s a run,
+so they are now the largest bench. No run printed "timestep too small". Of the
+heads between, 2ece851, with gear steps of 10 ps at reltol 1e-3, took 5,849 s (62 %),
+and 71ea4b6, with trapezoidal steps of 20 ps in every bench, took 3,938 s, but it read
+one duty sample 0.4 % high, so tran and duty went back to 10 ps.
+
+On two cores the whole circuit would take about 4,016 / 2 = 2,008 s, plus the serial
+parts, which are the tests and `make layout` (about 70 s), the cells' configurations
+(about 160 s of single-thread time) and the faults, so about 40 minutes against CI's
+120. The clean-clone CI run of 08615bd, held to two cores by taskset, took 37.0
+minutes, which closes that projection.
 
 The extracted top was timed first in the clean-clone CI run of f18e4a2, in which
 every simulation finished and the whole circuit's benches took about 8,230 s, but the
@@ -177,16 +208,17 @@ own capacitance step (bank_step, 2 s). signoff starts the benches in the order o
 their first rows, so the keying runs, the longest of all, started last, at 887 s in
 the clean-clone CI run of 9edc533, and held the rows to 1403 s. Their rows now come
 ahead of the other project rows, and the short duty runs fill the cores at the end.
-The tran runs were cut earlier from 920 to 300 ns and their quiet runs from 420 to
+The tran runs were cut earlier from 920 to 300 ns (now 220 ns) and their quiet runs from 420 to
 200 ns, and push and ratio from 150 to 100 ns a run (now 80 ns). A larger max time
-step was tried on ratio, push and keying, and moved the carrier by 0.17 % and
-push_pct by 0.06, so the steps stay.
+step was tried on ratio, push and keying with gear at reltol 1e-4, and moved the
+carrier by 0.17 % and push_pct by 0.06, so those steps stayed until the trapezoidal
+steps above.
 
 ### Cells
 
 The top and each of the six cells have their own configuration with DRC, LVS and rows
 on the cell alone, and the top's abstract is checked against its layout. The figures
-are from the clean-clone CI run of 052d724, on the extracted cells.
+are from the clean-clone CI run of 08615bd, on the extracted cells, and equal those of 052d724.
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
@@ -287,7 +319,7 @@ one that the flow makes, so the transistor-level benches always simulate the flo
 netlist. `make datasheet RUN="NAME"` remakes the datasheet's results table and plots
 (`doc/datasheet_results.rst`, `doc/datasheet_*.png`) from the signoff run in
 `build/signoff/fantail`, named NAME in every caption. It reruns the start-up case at
-ss_cold for its waveform, which takes about 3 minutes.
+ss_cold for its waveform, which took 35 s for the run of 08615bd.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`,
@@ -306,7 +338,7 @@ and every open row and every part not built yet is listed with its reason in
 | IREF | current input | 20 µA sunk by the host, which turns its sink off while EN is low |
 | EN | CMOS input, static | high runs the oscillator; low turns the tail off, holds OUTP and OUTN low and leaves only leakage; weak pull-down |
 | RANGE | CMOS input, static | low selects range 0, high selects range 1; weak pull-down |
-| KEY | CMOS input, keying data | high selects the other range while EN is high, 20 Mbit/s NRZ; weak pull-down |
+| KEY | CMOS input, keying data | high selects the other range while EN is high, 40 Mbit/s NRZ; weak pull-down |
 | LP, LN | analog | tank nodes, wired to the off-core coil |
 | OUTP, OUTN | CMOS outputs | complementary carrier, OUTP high while V(LP) > V(LN), each driving one class-E inverter |
 
