@@ -37,9 +37,9 @@ save v(vdd) v(lp) v(ln) v(outp) v(outn) v(key) v(xdut.bank_on) v(xdut.xbank.sp) 
 
 * pattern: a run of four symbols at each level, whose last 30 ns give the settled periods
 * after 100 ns in one state as the double symbols of the 20 Mbit/s pattern did, then single
-* and double symbols, eight rising and eight falling edges. Against that pattern at reltol
-* 1e-4, keying_settle moved from 11.43 to 11.33 ns at ss_cold and from 8.43 to 7.87 ns at
-* ff_cold (38 nH), and the shortest pulse by under 0.06 %.
+* and double symbols, eight rising and eight falling edges. Against that pattern with gear
+* steps at reltol 1e-4, keying_settle stayed at 11.43 ns at ss_cold and moved from 8.43 to
+* 8.89 ns at ff_cold (38 nH), and the shortest pulse by under 0.05 %.
 compose bits values 1 1 1 1 0 0 0 0 1 0 1 1 0 0 1 0 1 0 1 0 1 0 1 0
 * carrier octants in the order aimed at, at BANK_ON's mid-supply crossing; each edge aims at
 * the first octant of its direction not yet hit, so the first edge, whose lag is guessed, costs none

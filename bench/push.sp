@@ -24,10 +24,10 @@ xload_n outn 0 class_e_load vsup={vdd}
 ikick ln lp pwl(0 0 1n 0 1.001n 2.6m 1.051n 2.6m 1.052n 0)
 
 * trapezoidal steps of up to 20 ps at reltol 1e-3. Halving the step moved push_pct by
-* +0.011, 1.8 % of its room (ss_cold, 38 nH, range 1). Each supply gets a fresh kick, because a supply step
-* saves little: in range 0 the carrier came within 30 ppm of its settled value 40 ns after
-* a step against about 47 ns after a kick, and in range 1 the bank's mid-supply node
-* follows the step with a time constant near 30 ns.
+* +0.011, 1.8 % of its room (ss_cold, 38 nH, range 1). Each supply gets a fresh kick,
+* because a supply step saves little: in range 0 the carrier came within 30 ppm of its
+* settled value 40 ns after a step against about 47 ns after a kick, and in range 1 the
+* bank's mid-supply node follows the step with a time constant near 30 ns.
 .option method=trap reltol=1e-3
 .control
 set num_threads=1

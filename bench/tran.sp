@@ -89,8 +89,8 @@ alterparam q_seed = 0.644f
 reset
 
 * measured run. The windows start at 140 ns, 77 ns after the slowest 90 % point. Against
-* a 300 ns run read from 200 ns over 80 periods (ss_cold, 38 nH, range 1), the carrier
-* moved by 0.001 % and the amplitude by 0.02 mV.
+* a 300 ns run read from 200 ns over 80 periods with equal steps (ss_cold, 38 nH, range 1),
+* the carrier moved by 0.001 % and the amplitude by 0.02 mV.
 tran 2p 220n 0 10p
 let vd = v(lp) - v(ln)
 let vdabs = abs(vd)
