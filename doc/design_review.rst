@@ -321,7 +321,9 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - The target was set at 60 % of 15a5c26's single-thread time, with levers on
        keying and tran, and fresh starts kept where a step settles slower. In range 0
        the carrier came within 30 ppm of its settled value 40 ns after a supply step
-       against about 47 ns after a kick (ss_cold and ff_cold, 38 nH), which would save
-       under a tenth of a push run, so push keeps a fresh kick for each supply.
+       against about 47 ns after a kick (ss_cold and ff_cold, 38 nH, scratch reruns of
+       the push run folders of the side-by-side run of 15a5c26 with the supply stepped),
+       which would save under a tenth of a push run, so push keeps a fresh kick for each
+       supply.
      - The push deck's comment, and the side-by-side times under N5. The sequencer's
        device count is not stated yet, because it is not built.

@@ -49,8 +49,8 @@ datasheet (`doc/datasheet.rst`) holds the same run's full table and plots.
 The circuit is that of 15a5c26. Its benches now integrate by trapezoidal steps at
 reltol 1e-3 instead of gear steps at reltol 1e-4, and the keying pattern runs at
 40 Mbit/s, which cut their single-thread time to 43 % (see "CI time"). Against the
-run of 15a5c26 every row judges as many values as before, and the figures moved as
-follows. The carrier reads up to 0.11 % higher (carrier_frequency +1.47 to +1.57 %),
+side-by-side run of 15a5c26 in the same session, every row judges as many values as
+before, and the figures, all on the extracted top, moved as follows. The carrier reads up to 0.11 % higher (carrier_frequency +1.47 to +1.57 %),
 because gear's 20 ps steps read it low, and halving the new steps moves it by
 0.03 %. The model's kicked transient, at 20 ps, reads its carrier up to 0.15 % lower,
 which took model_frequency from +0.60 to +0.71 %. The range ratio and supply_pushing
