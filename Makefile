@@ -7,7 +7,7 @@ CROSSINGS := bench/crossings.toml
 SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 
-.PHONY: all main tables startup mc asymmetric crossings check test signoff layout model datasheet logic flow clean
+.PHONY: all main tables startup mc asymmetric crossings margin-routes check test signoff layout model datasheet logic flow clean
 
 all: main
 
@@ -42,7 +42,13 @@ crossings: layout
 	  } 2>&1 | tee build/crossings/$$corner.log; \
 	done
 
-check: test layout signoff
+# the margin at its worst case with the route table's largest resistances in series with
+# the coil and the supplies, outside CI; recorded in the datasheet's layout section
+margin-routes: layout
+	$(SIM) margin --corner ss_hot --at coil_nh=31 --at range_sel=0 \
+	  $$($(PYTHON) -m fantail.routes_bench --series) --out build/margin_routes
+
+check: layout test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -102,37 +102,54 @@ Pins
 Layout
 ------
 
-The IP is one cell, `fantail`, of 163.6 × 104 µm (17,014 µm²), drawn by
+The IP is one cell, `fantail`, of 79.4 × 98.5 µm (7,821 µm²), drawn by
 `layout/fantail.py` from the six blocks. The analog blocks are placed from the kit's
 PCells by one KLayout script each (`layout/`), and the control is the stock OpenROAD
-flow's final layout of its RTL. The control sits at the left with its power ring. The
-buffer, bank, core and tail are stacked on one vertical axis at its right, so that LP
-and LN run as a mirrored pair of 4 µm TopMetal2 trunks from the buffer's plates over
-the bank's switched MIMs and past the core to the coil pads on the top edge. The tail
-feeds the core through a 16 µm Metal2 bridge. The control's outputs turn onto Metal4
-spines in the gap between the control and the column, and reach the blocks on Metal3.
-VDD and VSS are TopMetal2 straps along the bottom, which join the control's ring and
-two TopMetal1 trunks at the right of the column. Every figure of the results is
-simulated on the top's flat extraction, routes included, with the parallel fingers
-of each transistor merged.
+flow's final layout of its RTL. The buffer, bank, core and tail are stacked on one
+vertical axis at the left, so that LP and LN run as a mirrored pair of 8 µm TopMetal2
+trunks from the buffer's plates over the bank's switched MIMs and the core to the coil
+pads on the top edge. Over the core, each side comes down through TopMetal1, Metal5 and
+Metal4 onto a Metal3 plate that widens the core's own trunk outward. The tail feeds the
+core through a 16 µm Metal2 bridge.
 
-The routes add 8.5 fF to LP and 8.9 fF to LN against VSS and the other nets, 1.3 fF
-across the tank and 1.4 fF to TAIL, beyond the blocks' own extractions (read from the
-extracted top by the model bench in the |run|). The two sides differ by 0.4 fF, and the model takes their mean.
-Against the estimated loads that they replace (8 fF a side, 2 fF across), the
-carrier rose by 0.03 % and the range ratio moved by under 0.0002 at every case, so
-the bank was not trimmed again.
+The control sits right of the column in a die of 18.24 × 87.78 µm, with its own power
+grid (`flow/pdn.tcl`): Metal1 followpins and one pair of 4 µm TopMetal1 straps, which
+are the IP's supply trunks. VSS comes in at the bottom edge on the strap nearer the
+column, and the VSS feeds reach it on TopMetal1. VDD comes in at the top edge on the
+other strap, doubled on TopMetal2, and the VDD feeds cross the VSS strap on TopMetal2.
+Each feed leaves its block's rail through Metal1 widened for more cuts, runs on Metal2 to
+Metal5 in parallel into the pocket between the column and the control, and rises there.
+Every supply band that passes under LN has a twin of the same extent under LP, and the
+VDD feeds keep 7 µm off LN's trunk. The keepers stand on end at the right edge, their
+VDD rail joined to the control's VDD strap and their VSS rail run down to the bottom
+edge on TopMetal1. The control's outputs leave its top edge, cross over the tail on
+Metal5 to Metal4 spines at the column's left edge, and reach the blocks on Metal3.
+Every figure of the results is simulated on the top's flat extraction, routes included,
+with the parallel fingers of each transistor merged.
+
+The routes add 15.0 fF to LP and 15.8 fF to LN against VSS and the other nets, 6.0 fF
+across the tank and 3.1 fF to TAIL, beyond the blocks' own extractions (read from the
+extracted top by the model bench in the |run|). The two sides differ by 0.8 fF, within
+the model bench's 5 % plus 0.1 fF, and the model takes their mean. Against the top of
+dad6030 (8.5, 8.9, 1.3 and 1.4 fF), most of the rise is the plates that bring LP and LN
+down over the core with their cut arrays. They took the carrier at tt 0.6 to 0.7 % lower
+(-0.86 % with 38 nH and +0.92 % with 31 nH, against -0.24 and +1.57 %) and the range
+ratio 0.003 lower at every corner. The carrier now sits nearer the middle of its row,
+and the ratio keeps room on both sides (1.118 to 1.173), so the bank was not trimmed
+again.
 
 .. figure:: fantail.png
-   :width: 700px
+   :width: 500px
 
    The whole IP, as `make layout` renders it.
 
-The abstract, `build/lef/fantail.lef`, is written from the GDS by
-`layout/abstract.py` as a block of class BLOCK, with each pin on its labelled metal
-and every other piece of metal under an obstruction on its own layer. signoff checks
-its size, pins and cover against the layout. Pin positions are given from the cell's
-lower-left corner.
+The abstract, `build/lef/fantail.lef`, is written from the GDS by `layout/abstract.py`
+as a block of class BLOCK. Each pin is the part of its labelled metal under the top's
+pin box at the cell's edge, and every metal is obstructed over the whole cell except
+the pins, so a parent's router cannot cross the tank. signoff checks its size, pins and
+cover against the layout, and `tests/test_abstract.py` checks that points over the core,
+the bank and both trunks lie in an obstruction on every metal. Pin positions are given
+from the cell's lower-left corner.
 
 .. list-table::
    :header-rows: 1
@@ -144,28 +161,44 @@ lower-left corner.
      - Position
    * - VDD
      - TopMetal2
-     - bottom, right
-     - strap from x = 3.86 to 163.6 µm, y = 2.4 to 7.4 µm
+     - top
+     - 4 × 2 µm at x = 67.94 to 71.94 µm
    * - VSS
      - TopMetal2
-     - bottom, right
-     - strap from x = 10.86 to 163.6 µm, y = 9.4 to 14.4 µm
+     - bottom
+     - 4 × 2 µm at x = 57.4 to 61.4 µm
    * - EN, RANGE, KEY
      - Metal3
-     - top
-     - 0.3 µm lines at x = 17.07, 29.01 and 40.95 µm
+     - right
+     - 0.3 µm lines at y = 7.765, 19.705 and 31.645 µm
    * - IREF
      - Metal3
      - top
-     - 0.3 µm line at x = 126.47 µm
+     - 0.3 µm line at x = 23.07 µm
    * - LP, LN
      - TopMetal2
      - top
-     - 8 × 8 µm pads from x = 113.6 and 135.6 µm
+     - 8 × 5 µm pads from x = 10.2 and 32.2 µm
    * - OUTP, OUTN
      - Metal4
      - bottom
-     - 0.4 µm lines at x = 130.92 and 126.28 µm
+     - 0.4 µm lines at x = 27.52 and 22.88 µm
+
+The route table below is written by `layout/fantail.py` from the strips and cut arrays
+it draws, with the maximum sheet and via resistances of the kit's process specification
+(SG13G2 Process Specification, sections 2.13 and 2.14) at 85 °C. The metals take their
+own temperature coefficients; the specification gives none for the cuts, which take
+TopMetal2's 3800 ppm/K. Each tank route runs from the coil pad's lower edge down the
+TopMetal2 trunk alone, and each supply route from its pin along the strap, with every
+cut array of the path counted whole. The top's rows hold the largest tank route to
+0.5 Ω and the largest supply route to 1 Ω (``signoff/fantail_top.toml``).
+
+.. include:: datasheet_routes.rst
+
+With the table's largest resistances in series, 0.374 Ω in each coil terminal,
+0.912 Ω in VDD and 0.826 Ω in VSS, ``make margin-routes`` gave a worst start-up margin
+of 2.82 over the 100 samples at ss_hot, 31 nH, range 0, against 2.84 without them
+(MARGINRUN).
 
 The blocks, with sizes from the bounding boxes of the GDS that `make layout` writes:
 
@@ -190,15 +223,16 @@ The blocks, with sizes from the bounding boxes of the GDS that `make layout` wri
      - the two chains mirrored about the cell's axis, the keeper on the axis, each
        bias resistor four 15 µm rhigh segments in series
    * - fantail_keep
-     - 35.32 × 3.73 µm
-     - three keepers side by side, each three 10 µm devices under one gate plate
+     - 35.32 × 4.73 µm
+     - three keepers side by side, each three 10 µm devices under one gate plate,
+       between rails of 1.3 and 1.52 µm for two rows of Via1 along the top's feeds
    * - fantail_ctrl
-     - 93.12 × 94.5 µm
-     - nine kit cells in a core of 57.6 × 56.7 µm, filled with filler cells
+     - 18.24 × 87.78 µm
+     - nine kit cells in 22 rows of 34 sites (1,357 µm² of rows), filled with filler
+       cells, and its own TopMetal1 supply straps
 
-The control's size is set by the platform's power ring, which needs 17.5 µm of
-margin around the core, and by the TopMetal straps, which need a core of about 54 µm
-each way. Its nine cells take under 100 µm².
+The control's rows leave room for the sequencer of the clean start and stop, about
+600 µm² of cells, at under half the rows filled.
 
 Operating conditions
 --------------------

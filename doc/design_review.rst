@@ -7,8 +7,8 @@ covers it today. Findings S1 and S2 come from a second reading of the plan, L1 t
 L5 from a review of the first whole circuit, read from its netlists and from
 waveforms rerun at the slow corners, L6 to L9 from a review of the signed-off
 circuit, K1 to K4 from a review of the plan of the keying mode, M1 to M3 from a
-review of the keying mode as built, N5 from a review of the drawn IP and C5 from a
-review of the plan that followed it. Where no test covers a finding yet, the table says so,
+review of the keying mode as built, N1 to N6 from a review of the drawn IP and C1 to C6
+from a review of the plan that followed it. Where no test covers a finding yet, the table says so,
 and where a row of the specification is unmet, it is listed in ``signoff/pending``.
 
 .. list-table::
@@ -299,6 +299,51 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - bank_step at every corner; the fault bank_mim_width in the bank's configuration.
        The buffer's two faults are aimed the same way, at its LVS and at buffer_load
        (14 s for both in the clean-clone CI run of 81b017a).
+   * - N1
+     - The top of 15a5c26 was 163.6 × 104 µm (17,014 µm²), and the control's die,
+       93.12 × 94.5 µm, was 51.7 % of it for 9 logic cells (71 µm²) among 881 fillers,
+       because the platform's power ring and TopMetal straps set the die.
+     - Serious
+     - The control has its own power grid script (``flow/pdn.tcl``: Metal1 followpins and
+       one pair of 4 µm TopMetal1 straps, no ring) and an 18.24 × 87.78 µm die of 22 rows
+       (1,357 µm² of rows, room for a sequencer of about 600 µm² at half the rows). The
+       top is re-floorplanned round the RF column with the control's straps as its supply
+       trunks and the keepers on end at the right edge.
+     - The top's area row (area, at most 8,000 µm²) in its own configuration: 7,820.9 µm²
+       (79.4 × 98.5 µm) in the CIRUN.
+       The flow's routing and slack rows.
+   * - N2
+     - Pins and obstructions over the core covered 4.3 % of Metal3, 1.8 % of Metal4,
+       2.5 % of TopMetal1 and 9.8 % of TopMetal2, so a parent's router could run a net
+       across LP, LN and the core.
+     - Serious
+     - The abstract obstructs every metal over the whole macro except the pins, which are
+       the top's pin boxes at its edges; LP and LN are pins on their coil pads only.
+     - ``tests/test_abstract.py``: points on a 1 µm grid over the core, the bank and both
+       trunks must lie in an obstruction on every metal of the real top's abstract, and
+       every point of the frame is pin or obstruction on every metal. signoff's lef check.
+   * - N3
+     - The extraction is capacitance only. The tank route was about 2.4 Ω a side, 3.5 Ω
+       with the core's two-cut Via2 pairs, and VDD reached the tail through about 3.4 Ω.
+       Held out at ss_hot, 31 nH, range 0, the margin fell from 2.86 to 2.72 over 100
+       samples, and the amplitude from 659 to 618 mV with 3.5 Ω a side and 8.3 Ω in VDD.
+     - Serious
+     - Every transition of the tank route and the supply feeds is filled with cuts, the
+       tank doubled on TopMetal1 under its TopMetal2 trunk, the supplies doubled on
+       TopMetal2 over the control's straps. ``layout/fantail.py`` tabulates every route
+       at the kit's worst-case sheet and via resistance and 85 °C (C6).
+     - The top's rows tank_route (at most 0.5 Ω) and supply_route (at most 1 Ω): 0.374 Ω
+       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the CIRUN.
+       ``make margin-routes`` reran the margin at ss_hot, 31 nH, range 0 with those
+       resistances in series: 2.82 at worst over the 100 samples, against
+       2.84 without them (MARGINRUN).
+   * - N4
+     - At ff_cold the buffer's input node reaches about 1.45 V at the enable edge, and
+       signoff checks no voltage across devices; only the bank's switch is held by a row.
+     - Serious
+     - A device-stress bench over enable, keying and disable at ff_cold, planned with the
+       clean start and stop.
+     - Nothing yet.
    * - N5
      - A clean clone of 15a5c26 took 43.0 minutes and 18,187 s of CPU on an 8-core
        machine of this project's kind that is slower per core, and 130.8 minutes when
@@ -312,6 +357,45 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - Side by side in one session, the whole circuit's single-thread time fell from
        9,429 s (15a5c26) to 4,016 s (08615bd), 42.6 %. The clean-clone CI run of
        08615bd held to two cores took 37.0 minutes.
+   * - N6
+     - With EN raised again after 180 ns low (38 nH), OUTP and OUTN both rise 0.6 ns after
+       EN, to 1.00 V of 1.08 for about 220 ps at ss_cold and 0.64 V of 1.32 for about
+       70 ps at ff_cold, before either chain carries the carrier.
+     - Serious
+     - Output gates of the clean start and stop, which hold each output low until it is
+       released on its own low phase.
+     - Nothing yet.
+   * - C1
+     - A flip-flop clocked by the carrier costs about 36 fJ a cycle at typical, so a
+       carrier-clocked counter of twelve would add 0.56 mW and break supply_power and
+       keying_power.
+     - Serious
+     - Nothing clocks every cycle but the two output gates; the release timer stops its
+       own clock or needs none.
+     - Nothing yet.
+   * - C2
+     - One gate changed from one carrier tap clips one of the two complementary outputs
+       by its own delay (a first pulse of 30 % of the period at 1.3 GHz with the fast
+       library).
+     - Serious
+     - A gate per output on its own chain's phase, changed only while that output is low,
+       each with its own synchroniser.
+     - Nothing yet.
+   * - C3
+     - Dropping ENO with EN stops the carrier tap before the gates close and cuts the
+       last pulse.
+     - Serious
+     - ENO is EN or a run flag that clears on the carrier after both gates have closed.
+     - Nothing yet.
+   * - C4
+     - ``flow/timing.tcl`` reads paths to the outputs only, so register-to-register,
+       clock-gating, recovery, removal and pulse-width checks of a sequencer would pass
+       unread.
+     - Serious
+     - Every path group and those checks, a failure with no register-to-register path,
+       the carrier phases as clocks at the fastest carrier, and EN's release declared
+       asynchronous.
+     - Nothing yet.
    * - C5
      - One start per case reaches only push, ratio and duty, and saves at most about
        2,400 s, because in range 1 a supply step moves the bank's mid-supply node,
@@ -327,3 +411,12 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        supply.
      - The push deck's comment, and the side-by-side times under N5. The sequencer's
        device count is not stated yet, because it is not built.
+   * - C6
+     - The first resistance estimate used the kit's typical values, while the margin's
+       worst cases run at res wcs.
+     - Minor
+     - The route table takes the maximum sheet and via resistances of the kit's process
+       specification at 85 °C, with the metals' temperature coefficients and, for the
+       cuts, which have none given, TopMetal2's 3800 ppm/K.
+     - ``tests/test_routes.py`` checks the table's arithmetic against a hand-worked route,
+       and the route rows read the table that ``make layout`` writes.

@@ -405,3 +405,24 @@ that lasts about as long. The tran and duty benches went back to 10 ps, under wh
 halving the step moves every duty by under 0.01 %. The same comparison showed that
 the gear steps of up to 20 ps in the tran bench before it read the carrier about 0.1 %
 low.
+
+Supply feeds loaded LN alone
+----------------------------
+In the first re-floorplan of the compact IP, the supply feeds ran from each block to the
+pocket right of the column, under and beside LN's trunk and nowhere near LP's. The model
+bench refused the extracted top (``signoff sim`` of the model bench at tt on the working
+tree of dad6030): the route loads came out at 15.7 fF on LP and 23.4 fF on LN, against
+its 5 % plus 0.1 fF. The bands of Metal2 to Metal5 that cross under LN now have twins of
+the same extent under LP, the TopMetal1 that doubled the trunks between the blocks was
+taken out, and the VDD feeds' risers keep 7 µm off LN's trunk. The loads are now
+15.0 and 15.8 fF.
+
+Control's merged netlist fell under half of Magic's capacitance
+---------------------------------------------------------------
+In its own 18.24 × 87.78 µm die, the control's merged netlist held 67.5 fF of wiring
+against the 140 fF that Magic finds, and signoff refused it for the model bench (the
+whole circuit's run on the working tree of dad6030). The merge folds the filler cells'
+floating dummies into series combinations, which hold less summed capacitance than the
+lines they replace; the old die's ring and straps had kept the share above half. No
+bench of the whole circuit simulates the control alone, so its configuration there now
+takes signoff's own extraction, and the top's merged extraction still folds the fillers.

@@ -19,6 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from fantail.routes import read_table  # noqa: E402
 from fantail.spice import spice_number  # noqa: E402
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -334,10 +335,10 @@ def block_names(cells):
 def layout_caption(cell):
     if cell == "fantail_ctrl":
         return ("The control, the stock OpenROAD flow's final layout of rtl/fantail_ctrl.sv with its "
-                "power ring and filler cells, rendered by layout/fantail_ctrl.py.")
+                "own TopMetal1 supply straps and filler cells, rendered by layout/fantail_ctrl.py.")
     if cell == "fantail":
         return ("The whole IP, the six blocks placed and wired by layout/fantail.py, with LP and LN "
-                "on TopMetal2 to the coil pads on the top edge.")
+                "on TopMetal2 to the coil pads on the top edge and the control under its supply straps.")
     return f"The drawn {block_names([cell])}, rendered by layout/{cell}.py."
 
 
@@ -678,6 +679,34 @@ def keying_plot(run_dir, case, title, run_name):
 
 # command
 
+ROUTE_ENDS = {"buffer": "the buffer's plate", "bank": "the bank's plates", "core": "the core's trunk",
+              "tail": "the tail's ring", "keepers": "the keepers' rails", "control": "the control's strap"}
+
+
+def routes_text(path, run_name):
+    """The layout's route table as a list-table, from the file that layout/fantail.py writes."""
+    try:
+        rows = read_table(path)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"route table: {error}") from None
+    lines = [
+        f".. list-table:: Series resistance of each route at the kit's worst case and 85 °C ({run_name})",
+        "   :header-rows: 1",
+        "   :widths: 22 50 28",
+        "",
+        "   * - Route",
+        "     - From and to",
+        "     - Resistance",
+    ]
+    for name, kind, total in rows:
+        net, _, block = name.partition("_")
+        if block not in ROUTE_ENDS:
+            raise DatasheetError(f"route table: no description for route {name}")
+        start = f"{net}'s coil pad" if kind == "tank" else f"the {net} pin"
+        lines += [f"   * - {name}", f"     - {start} to {ROUTE_ENDS[block]}", f"     - {total:.3f} Ω"]
+    return "\n".join(lines)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m fantail.datasheet", description=__doc__)
     parser.add_argument("--run-dir", required=True, type=Path, help="signoff's folder of the whole circuit")
@@ -689,6 +718,8 @@ def arguments(argv):
     parser.add_argument("--startup-case", default=STARTUP_CASE, help="tran case to rerun, as values.csv names it")
     parser.add_argument("--keying-case", default=KEYING_CASE, help="keying case to plot, as values.csv names it")
     parser.add_argument("--timeout", default=1800, type=float, help="seconds allowed for the start-up rerun")
+    parser.add_argument("--routes", default="build/gds/fantail_routes.csv", type=Path,
+                        help="the route table that layout/fantail.py wrote for the run's commit")
     return parser.parse_args(argv)
 
 
@@ -703,6 +734,7 @@ def build(options):
     config = load_config(options.config, options.root)
     entries = read_values(values, config.corners)
     check_units(config, entries)
+    route_table = routes_text(options.routes, run_name)
     extracted, schematic = netlist_sources(options.run_dir, config.cells)
     for cell in extracted:
         picture = options.doc_dir / f"{cell}.png"
@@ -770,7 +802,8 @@ def build(options):
         stale.unlink()
         print(f"datasheet: removed {stale}, which this run cannot support", file=sys.stderr)
     (options.doc_dir / "datasheet_results.rst").write_text(text + "\n")
-    return sorted(figures) + ["datasheet_results.rst"]
+    (options.doc_dir / "datasheet_routes.rst").write_text(route_table + "\n")
+    return sorted(figures) + ["datasheet_results.rst", "datasheet_routes.rst"]
 
 
 def main(argv=None):

@@ -11,10 +11,16 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g
 export FAST_LIB_FILES = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
-# the platform's ring needs a margin of 17.5 um, and its TopMetal straps a core of about 54 um each way
-export DIE_AREA = 0 0 93.12 94.5
-export CORE_AREA = 17.76 18.9 75.36 75.6
+# 34 sites by 22 rows (1,357 um2), so that a later sequencer of about 600 um2 fills at most half
+# Rows start on multiples of 3.78 um from the die's origin, so the first starts one row up
+# rather than on the die's lower edge.
+export DIE_AREA = 0 0 18.24 87.78
+export CORE_AREA = 0.96 3.78 17.28 86.94
 export PLACE_DENSITY = 0.3
+
+# power and pins
+export PDN_TCL = $(FANTAIL_ROOT)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(FANTAIL_ROOT)/flow/io.tcl
 
 # routing
 # tracks on the cells' own grid, which cuts the router's time to about a third

@@ -12,6 +12,7 @@ METALS = [
     ("TopMetal1", 126), ("TopMetal2", 134),
 ]
 DRAWING = 0
+PIN_BOXES = 2
 LABELS = (2, 25)
 GRID_UM = 0.005
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")
@@ -56,6 +57,11 @@ def containing(region, point):
             if polygon.bbox().contains(point) and polygon.inside(point)]
 
 
+def touches(box, frame):
+    return (box.left <= frame.left or box.bottom <= frame.bottom
+            or box.right >= frame.right or box.top >= frame.top)
+
+
 def main():
     parser = argparse.ArgumentParser(description="LEF abstract of a drawn analog block")
     parser.add_argument("gds")
@@ -65,6 +71,7 @@ def main():
     parser.add_argument("--direction", default="", help="NAME=INPUT,NAME=OUTPUT,...; others INOUT")
     parser.add_argument("--power", default="VDD")
     parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--inner-pins", default="", help="ports whose pins may stay off the edge")
     args = parser.parse_args()
 
     # cell
@@ -90,18 +97,22 @@ def main():
         ports = None
     power, ground = set(names(args.power)), set(names(args.ground))
 
-    # metal and top-cell labels
+    # metal, top-cell labels and pin boxes
     metal = {}
+    boxes = {}
     labels = []
     for name, number in METALS:
         metal[name] = db.Region()
+        boxes[name] = db.Region()
         for index in layout.layer_indexes():
             info = layout.get_info(index)
             if info.layer != number:
                 continue
             if info.datatype == DRAWING:
                 metal[name] += db.Region(top.begin_shapes_rec(index))
-            elif info.datatype in LABELS:
+            if info.datatype == PIN_BOXES:
+                boxes[name] += db.Region(top.shapes(index))
+            if info.datatype in LABELS:
                 for shape in top.shapes(index).each(db.Shapes.STexts):
                     text = shape.text
                     labels.append((text.string, name, db.Point(text.x, text.y)))
@@ -117,8 +128,15 @@ def main():
     missing = [port for port, found in labelled.items() if not found]
     if missing:
         fail(f"no label in the top cell of {args.gds} for {' '.join(missing)}")
+    direction = directions(args.direction, ports)
+    inner = names(args.inner_pins)
+    unknown = [port for port in inner if port not in ports]
+    if unknown:
+        fail(f"--inner-pins names {' '.join(unknown)}, which are no ports")
 
     # pin shapes
+    # A pin box only cuts the labelled piece, so that other metal under the box stays
+    # an obstruction instead of joining the pin of a net it does not carry.
     pins = {port: {} for port in ports}
     owner = {}
     for port, found in labelled.items():
@@ -126,11 +144,28 @@ def main():
             polygons = containing(metal[name], point)
             if not polygons:
                 fail(f"label {port} at {point.x * dbu:.3f} {point.y * dbu:.3f} lies on no {name}")
+            pieces = db.Region()
             for polygon in polygons:
                 key = (name, str(polygon))
                 if owner.setdefault(key, port) != port:
                     fail(f"labels {owner[key]} and {port} lie on one piece of {name}")
-                pins[port].setdefault(name, db.Region()).insert(polygon)
+                pieces.insert(polygon)
+            pin_boxes = containing(boxes[name], point)
+            if pin_boxes:
+                pieces &= db.Region(pin_boxes)
+            if pieces.is_empty():
+                fail(f"the pin box at label {port} at {point.x * dbu:.3f} {point.y * dbu:.3f} "
+                     f"holds none of its {name}")
+            pins[port].setdefault(name, db.Region()).insert(pieces)
+
+    # frame
+    bbox = top.bbox()
+    if bbox.empty():
+        fail(f"{cell} is empty")
+    left, bottom = math.floor(bbox.left / grid) * grid, math.floor(bbox.bottom / grid) * grid
+    width = math.ceil((bbox.right - left) / grid) * grid
+    height = math.ceil((bbox.top - bottom) / grid) * grid
+    frame = db.Box(left, bottom, left + width, bottom + height)
 
     # grid
     # Every vertex is rounded to the manufacturing grid before pins and blockages are split,
@@ -140,15 +175,25 @@ def main():
         for name, region in pins[port].items():
             pins[port][name] = region.merged().snapped(grid, grid)
             pinned[name] += pins[port][name]
-    blocked = {name: metal[name].snapped(grid, grid) - pinned[name] for name, _ in METALS}
 
-    # frame
-    bbox = top.bbox()
-    if bbox.empty():
-        fail(f"{cell} is empty")
-    left, bottom = math.floor(bbox.left / grid) * grid, math.floor(bbox.bottom / grid) * grid
-    width = math.ceil((bbox.right - left) / grid) * grid
-    height = math.ceil((bbox.top - bottom) / grid) * grid
+    # pins off the edge
+    # Every metal is blocked over the whole frame, so a parent router cannot reach a pin
+    # that stays inside it; such a pin is most likely a label or pin box in the wrong place.
+    stranded = []
+    for port in ports:
+        reach = db.Region()
+        for region in pins[port].values():
+            reach += region
+        if port not in inner and not touches(reach.bbox(), frame):
+            stranded.append(port)
+    if stranded:
+        fail(f"pins {' '.join(stranded)} do not reach the edge of {cell}; "
+             "name them in --inner-pins if meant")
+
+    # blocked area
+    # Each metal is blocked over the whole frame but for its pins, so that a parent
+    # router keeps off the block and reaches the pins from the edge only.
+    blocked = {name: db.Region(frame) - pinned[name] for name, _ in METALS}
 
     def um(value):
         return f"{value * dbu:.3f}"
@@ -186,7 +231,6 @@ def main():
     ]
 
     # pins
-    direction = directions(args.direction, ports)
     for port in ports:
         use = "POWER" if port in power else "GROUND" if port in ground else "SIGNAL"
         lines += [
@@ -202,13 +246,12 @@ def main():
         lines += ["    END", f"  END {port}"]
 
     # obstructions
-    if any(not region.is_empty() for region in blocked.values()):
-        lines.append("  OBS")
-        for name, _ in METALS:
-            if not blocked[name].is_empty():
-                lines.append(f"    LAYER {name} ;")
-                shapes(blocked[name], "      ")
-        lines.append("  END")
+    lines.append("  OBS")
+    for name, _ in METALS:
+        if not blocked[name].is_empty():
+            lines.append(f"    LAYER {name} ;")
+            shapes(blocked[name], "      ")
+    lines.append("  END")
     lines += [f"END {cell}", "", "END LIBRARY", ""]
 
     folder = os.path.dirname(args.lef)

@@ -21,4 +21,5 @@ if layout.top_cell().name != CELL:
     raise SystemExit(f"{FLOW_GDS} has top cell {layout.top_cell().name}, not {CELL}")
 
 # plot
-render(GDS, PNG)
+# the die is five times taller than wide
+render(GDS, PNG, width=240)

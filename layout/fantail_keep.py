@@ -22,8 +22,10 @@ STRIP = (0.07, 0.23)
 ROW_PITCH = 0.6
 COLUMN_GAP = 1.2
 PIN_REACH = 0.7
-VDD_RAIL = (2 * ROW_PITCH + 0.48, 2 * ROW_PITCH + 1.0)
-VSS_RAIL = (-0.8, -0.2)
+# rails wide enough for two rows of Via1 along the top's feeds
+VDD_RAIL = (2 * ROW_PITCH + 0.48, 2 * ROW_PITCH + 2.0)
+VSS_RAIL = (-1.5, -0.2)
+TAP_Y = -1.5
 CONTACT = 0.16
 
 layout = pya.Layout()
@@ -89,7 +91,7 @@ for index, pin in enumerate(["EN", "RANGE", "KEY"]):
 box("metal1", left, VDD_RAIL[0], right, VDD_RAIL[1])
 box("metal1", left, VSS_RAIL[0], right, VSS_RAIL[1])
 tap_x = right / 2 - 0.5
-place("ptap1", {"w": "1u", "l": "1u"}, tap_x, VSS_RAIL[0] - 0.7)
+place("ptap1", {"w": "1u", "l": "1u"}, tap_x, TAP_Y)
 label("VDD", left + 0.5, *VDD_RAIL)
 label("VSS", left + 0.5, *VSS_RAIL)
 

@@ -10,6 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "abstract.py"
 PYTHON_EXE = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 PORTS = "VDD VSS EN OUT RANGE"
+INNER = "EN,RANGE"
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+TOP_GDS = ROOT / "build" / "gds" / "fantail.gds"
+TOP_LEF = ROOT / "build" / "lef" / "fantail.lef"
 
 # A small block with its lower-left corner away from the origin. The EN wire ends in a
 # subcell, whose own EN and IREF labels must not count, and mid and TAP are probe labels.
@@ -52,6 +56,40 @@ stub.shapes(layer(10, 0)).insert(db.Box(0, 0, 200, 1000))
 stub.shapes(layer(10, 2)).insert(db.Text("EN", 100, 500))
 stub.shapes(layer(10, 2)).insert(db.Text("IREF", 100, 500))
 top.insert(db.CellInstArray(stub.cell_index(), db.Trans(db.Point(3000, 1000))))
+layout.write(sys.argv[1])
+"""
+
+# A Metal5 wire whose BIAS pin box holds its left end and the end of a second wire, a
+# TopMetal2 trunk under the LP pad, whose pin box is a polygon, and a Metal1 wire whose TAP
+# label lies outside the pin box drawn at its other end. EDGE's pin box only touches its wire.
+BOXED = """
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("boxed")
+
+
+def layer(number, datatype):
+    return layout.layer(number, datatype)
+
+
+top.shapes(layer(67, 0)).insert(db.Box(0, 0, 20000, 500))
+top.shapes(layer(67, 0)).insert(db.Box(0, 600, 20000, 700))
+top.shapes(layer(67, 2)).insert(db.Box(0, -200, 1000, 700))
+top.shapes(layer(67, 2)).insert(db.Text("BIAS", 500, 250))
+top.shapes(layer(67, 0)).insert(db.Box(2000, 1500, 3000, 1800))
+top.shapes(layer(67, 2)).insert(db.Box(3000, 1500, 4000, 1800))
+top.shapes(layer(67, 25)).insert(db.Text("EDGE", 3000, 1650))
+top.shapes(layer(134, 0)).insert(db.Box(5000, 2000, 7000, 10000))
+top.shapes(layer(134, 0)).insert(db.Box(4000, 8000, 8000, 10000))
+top.shapes(layer(134, 2)).insert(db.Polygon([
+    db.Point(4000, 8000), db.Point(8000, 8000), db.Point(8000, 10000), db.Point(4000, 10000)]))
+top.shapes(layer(134, 2)).insert(db.Text("LP", 6000, 9000))
+top.shapes(layer(8, 0)).insert(db.Box(0, 3000, 20000, 3300))
+top.shapes(layer(8, 2)).insert(db.Box(0, 3000, 1000, 3300))
+top.shapes(layer(8, 25)).insert(db.Text("TAP", 19500, 3150))
 layout.write(sys.argv[1])
 """
 
@@ -111,7 +149,8 @@ for name, number in numbers.items():
 print(json.dumps(report))
 """
 
-# One instance placed by DEF, read once with the LEF's shapes and once with the GDS in their place.
+# One instance placed by DEF, read once with the LEF's shapes and once with the GDS in their
+# place. The pins must land on the placed metal, and pins and obstructions fill the frame.
 PLACE = """
 import sys
 import klayout.db as db
@@ -143,12 +182,60 @@ def flat(layout, match):
 
 
 from_lef, from_gds = read(1), read(2)
+frame = db.Region(db.Box(10000, 20000, 20000, 27000))
 for name, number in numbers.items():
     drawn = flat(from_gds, lambda info: (info.layer, info.datatype) == (number, 0)).snapped(5, 5)
+    pins = flat(from_lef, lambda info: info.name == name + ".PIN")
     abstract = flat(from_lef, lambda info: info.name in (name + ".PIN", name + ".OBS"))
-    assert not drawn.is_empty(), name
-    assert (drawn ^ abstract).is_empty(), name
+    assert not drawn.is_empty() and not pins.is_empty(), name
+    assert (pins - drawn).is_empty(), name
+    assert (abstract ^ frame).is_empty(), name
 print("placed")
+"""
+
+# Placed blocks and the LP and LN pieces of the top, less their pin boxes, as 1 um grids of
+# points in nanometres. The grids stand 2 nm inside each area's box, off the 5 nm grid, so
+# that no point lies on the edge between a pin and an obstruction.
+TOP_AREAS = """
+import json
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cells()[0]
+nm = round(0.001 / layout.dbu)
+step = 1000 * nm
+
+
+def grid(region):
+    box = region.bbox()
+    inset = 2 * nm
+    xs = list(range(box.left + inset, box.right - inset, step)) + [box.right - inset]
+    ys = list(range(box.bottom + inset, box.top - inset, step)) + [box.top - inset]
+    polygons = list(region.each())
+    return [[x // nm, y // nm] for x in xs for y in ys
+            if any(polygon.inside(db.Point(x, y)) for polygon in polygons)]
+
+
+areas = {}
+for instance in top.each_inst():
+    name = instance.cell.name
+    if name in ("fantail_core", "fantail_bank"):
+        box = instance.bbox()
+        areas[f"{name} at {box.left * layout.dbu:g} {box.bottom * layout.dbu:g}"] = grid(db.Region(box))
+
+metal = db.Region(top.begin_shapes_rec(layout.layer(134, 0))).merged()
+boxes = db.Region(top.shapes(layout.layer(134, 2)))
+for datatype in (2, 25):
+    for shape in top.shapes(layout.layer(134, datatype)).each(db.Shapes.STexts):
+        if shape.text.string not in ("LP", "LN"):
+            continue
+        point = db.Point(shape.text.x, shape.text.y)
+        pieces = db.Region([polygon for polygon in metal.each() if polygon.inside(point)])
+        pads = db.Region([polygon for polygon in boxes.each() if polygon.inside(point)])
+        areas[f"{shape.text.string} trunk"] = grid(pieces - pads)
+print(json.dumps(areas))
 """
 
 DEF = """VERSION 5.8 ;
@@ -205,6 +292,40 @@ def parse(text):
     return abstract
 
 
+def nanometres(shape):
+    return [(round(x * 1000), round(y * 1000)) for x, y in shape]
+
+
+def covers(shape, point):
+    x, y = point
+    inside = False
+    for (x1, y1), (x2, y2) in zip(shape, shape[1:] + shape[:1]):
+        on_line = (x2 - x1) * (y - y1) == (y2 - y1) * (x - x1)
+        if on_line and min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2):
+            return True
+        if (y1 > y) != (y2 > y) and x < x1 + (y - y1) * (x2 - x1) / (y2 - y1):
+            inside = not inside
+    return inside
+
+
+def layer_shapes(abstract, metal):
+    pins = {name: [nanometres(shape) for shape in pin["layers"].get(metal, [])]
+            for name, pin in abstract["pins"].items()}
+    obs = [nanometres(shape) for shape in abstract["obs"].get(metal, [])]
+    return pins, obs
+
+
+def rectangle(left, bottom, right, top):
+    return [(left, bottom), (right, bottom), (right, top), (left, top)]
+
+
+def frame_of(abstract):
+    header = abstract["header"]
+    left, bottom = (-round(float(value) * 1000) for value in header["ORIGIN"])
+    width, height = round(float(header["SIZE"][0]) * 1000), round(float(header["SIZE"][2]) * 1000)
+    return left, bottom, left + width, bottom + height
+
+
 def geometry(gds, abstract):
     pins = {name: pin["layers"] for name, pin in abstract["pins"].items()}
     data = json.dumps({"pins": pins, "obs": abstract["obs"]})
@@ -228,13 +349,28 @@ def abstract_of(gds, *options, lef=None):
 @pytest.fixture(scope="module")
 def lef(tiny):
     lef = tiny.parent / "written" / "tiny.lef"
-    done, _ = abstract_of(tiny, "--ports", PORTS, "--direction", "EN=INPUT,OUT=OUTPUT", lef=lef)
+    done, _ = abstract_of(tiny, "--ports", PORTS, "--direction", "EN=INPUT,OUT=OUTPUT", "--inner-pins", INNER,
+                          lef=lef)
     assert done.returncode == 0, done.stderr
     return lef
 
 
 @pytest.fixture(scope="module")
 def written(lef):
+    return lef.read_text()
+
+
+@pytest.fixture(scope="module")
+def boxed(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("boxed") / "boxed.gds"
+    klayout(BOXED, gds)
+    return gds
+
+
+@pytest.fixture(scope="module")
+def boxed_written(boxed):
+    done, lef = abstract_of(boxed, "--ports", "BIAS LP TAP", lef=boxed.parent / "written" / "boxed.lef")
+    assert done.returncode == 0, done.stderr
     return lef.read_text()
 
 
@@ -301,8 +437,73 @@ def test_pins_and_obstructions_cover_all_metal_without_overlap(written, tiny):
     report = geometry(tiny, parse(written))
     assert report["uncovered"] == {name: 0 for name in report["uncovered"]}
     assert report["pin_overlaps_obs"] == {name: 0 for name in report["pin_overlaps_obs"]}
-    assert set(parse(written)["obs"]) == {"Metal1", "Metal2", "Metal4"}
-    assert "      RECT 1.000 4.000 3.005 4.200 ;" in written.splitlines()
+    assert list(parse(written)["obs"]) == METALS
+    lines = written.splitlines()
+    start = lines.index("    LAYER Metal4 ;", lines.index("  OBS"))
+    assert lines[start + 1:start + 3] == ["      RECT -2.000 -1.000 8.000 6.000 ;", "    LAYER Metal5 ;"]
+
+
+@pytest.mark.parametrize("cell", ["tiny", "boxed"])
+def test_every_point_of_the_frame_is_pin_or_obstruction_on_every_metal(cell, written, boxed_written):
+    abstract = parse({"tiny": written, "boxed": boxed_written}[cell])
+    left, bottom, right, top = frame_of(abstract)
+
+    # points 2 nm off the 5 nm grid, so that none lies on an edge
+    points = [(x, y) for x in range(left + 2, right, 100) for y in range(bottom + 2, top, 100)]
+    wrong = []
+    for metal in METALS:
+        pins, obs = layer_shapes(abstract, metal)
+        pin_shapes = [shape for shapes in pins.values() for shape in shapes]
+        for point in points:
+            in_pin = any(covers(shape, point) for shape in pin_shapes)
+            in_obs = any(covers(shape, point) for shape in obs)
+            if in_pin == in_obs:
+                wrong.append((metal, point, "both" if in_pin else "neither"))
+    assert not wrong, wrong[:10]
+
+
+def test_a_pin_box_limits_the_pin_to_the_box(boxed, boxed_written):
+    abstract = parse(boxed_written)
+    assert abstract["pins"]["BIAS"]["layers"] == {"Metal5": [rectangle(0.0, 0.0, 1.0, 0.5)]}
+    assert abstract["pins"]["LP"]["layers"] == {"TopMetal2": [rectangle(4.0, 8.0, 8.0, 10.0)]}
+
+    # the rest of the BIAS wire, the other wire under its box, and the trunk under LP
+    for metal, point in [("Metal5", (10000, 250)), ("Metal5", (500, 650)), ("TopMetal2", (6000, 5000))]:
+        pins, obs = layer_shapes(abstract, metal)
+        assert any(covers(shape, point) for shape in obs), (metal, point)
+        assert not any(covers(shape, point) for shapes in pins.values() for shape in shapes), metal
+
+    report = geometry(boxed, abstract)
+    assert report["uncovered"] == {name: 0 for name in METALS}
+    assert report["pin_overlaps_obs"] == {name: 0 for name in METALS}
+    for layers in report["pins"].values():
+        assert all(figures["off_metal"] == 0 for figures in layers.values()), layers
+
+
+def test_a_label_outside_every_pin_box_keeps_the_whole_piece(boxed_written):
+    abstract = parse(boxed_written)
+    assert abstract["pins"]["TAP"]["layers"] == {"Metal1": [rectangle(0.0, 3.0, 20.0, 3.3)]}
+
+
+def test_a_pin_box_that_misses_its_metal_fails(boxed):
+    done, _ = abstract_of(boxed, "--ports", "BIAS LP TAP EDGE")
+    assert done.returncode != 0
+    assert "EDGE" in done.stderr and "holds none of its Metal5" in done.stderr
+
+
+def test_pins_off_the_edge_fail_unless_named(tiny):
+    done, _ = abstract_of(tiny, "--ports", PORTS)
+    assert done.returncode != 0
+    assert "pins EN RANGE do not reach the edge" in done.stderr
+    done, _ = abstract_of(tiny, "--ports", PORTS, "--inner-pins", "EN")
+    assert done.returncode != 0
+    assert "pins RANGE do not reach the edge" in done.stderr
+
+
+def test_an_inner_pin_that_is_no_port_fails(tiny):
+    done, _ = abstract_of(tiny, "--ports", PORTS, "--inner-pins", "EN,RANGE,IREF")
+    assert done.returncode != 0
+    assert "--inner-pins names IREF" in done.stderr
 
 
 def test_klayout_puts_the_gds_where_the_lef_shapes_are(lef, tiny, tmp_path):
@@ -320,7 +521,8 @@ def test_probe_and_subcell_labels_are_no_pins(written):
 def test_ports_come_from_the_schematic(tiny, tmp_path):
     schematic = tmp_path / "tiny.sp"
     schematic.write_text(".subckt other A B\n.ends\n.subckt tiny VDD VSS\n+ EN OUT RANGE w=1u\n.ends\n")
-    done, lef = abstract_of(tiny, "--schematic", schematic, lef=tmp_path / "tiny.lef")
+    done, lef = abstract_of(tiny, "--schematic", schematic, "--inner-pins", INNER,
+                            lef=tmp_path / "tiny.lef")
     assert done.returncode == 0, done.stderr
     assert list(parse(lef.read_text())["pins"]) == PORTS.split()
 
@@ -347,3 +549,29 @@ def test_an_unknown_direction_fails(tiny):
     done, _ = abstract_of(tiny, "--ports", PORTS, "--direction", "EN=IN")
     assert done.returncode != 0
     assert "--direction EN=IN" in done.stderr
+
+
+# The top's blocks and its LP and LN trunks must be obstructed on every metal; a pin over
+# them, which a parent router would take as a place to connect, fails as well.
+def test_the_top_obstructs_its_blocks_and_trunks_on_every_metal():
+    for path in (TOP_GDS, TOP_LEF):
+        assert path.exists(), f"{path.relative_to(ROOT)} is missing; make layout writes it"
+    areas = json.loads(klayout(TOP_AREAS, TOP_GDS))
+    found = sorted(name.split()[0] for name in areas)
+    assert found == ["LN", "LP", "fantail_bank", "fantail_core"], list(areas)
+    assert all(areas.values()), {name: len(points) for name, points in areas.items()}
+
+    abstract = parse(TOP_LEF.read_text())
+    open_points = []
+    for metal in METALS:
+        pins, obs = layer_shapes(abstract, metal)
+        for name, points in areas.items():
+            outside = [point for point in points if not any(covers(shape, point) for shape in obs)]
+            if not outside:
+                continue
+            hit = sorted({pin for pin, shapes in pins.items() for point in outside
+                          if any(covers(shape, point) for shape in shapes)})
+            x, y = outside[0]
+            open_points.append(f"{name}: {len(outside)} of {len(points)} points open on {metal}, "
+                               f"pins {' '.join(hit) or 'none'}, first at {x / 1000:.3f} {y / 1000:.3f}")
+    assert not open_points, "\n".join(open_points)

@@ -318,3 +318,23 @@ def test_keying_plot_with_garbled_columns_fails(tmp_path):
     case = keying_run(tmp_path, opening_columns="time_ns sp_v sn_v")
     with pytest.raises(DatasheetError, match="expected the columns"):
         datasheet.keying_plot(tmp_path, case, datasheet.describe(case), RUN_NAME)
+
+
+def test_route_table_lists_every_route_and_fails_without_one(tmp_path):
+    from fantail.routes import Route, strip, via_array, write_table
+
+    path = tmp_path / "routes.csv"
+    write_table(path, [
+        Route("LP_core", "tank", [strip("TopMetal2", 20, 8), via_array("TopVia2", 40)]),
+        Route("VDD_tail", "supply", [strip("TopMetal1", 30, 4)]),
+    ])
+    text = datasheet.routes_text(path, RUN_NAME)
+    assert RUN_NAME in text.splitlines()[0]
+    assert "LP's coil pad to the core's trunk" in text
+    assert "the VDD pin to the tail's ring" in text
+    with pytest.raises(datasheet.DatasheetError, match="route table"):
+        datasheet.routes_text(tmp_path / "none.csv", RUN_NAME)
+    write_table(path, [Route("LP_moon", "tank", [strip("TopMetal2", 20, 8)]),
+                       Route("VDD_tail", "supply", [strip("TopMetal1", 30, 4)])])
+    with pytest.raises(datasheet.DatasheetError, match="LP_moon"):
+        datasheet.routes_text(path, RUN_NAME)

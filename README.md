@@ -11,9 +11,11 @@ MIM bank switched by an NMOS selects range 0 (1.000 GHz with 38 nH) or range 1
 (1.15 times that), and a self-biased inverter buffer turns the tank swing into
 complementary CMOS outputs for the class-E driver's inverters. A KEY pin keys the
 bank at 40 Mbit/s for backward telemetry, selecting the other range while it is high.
-The IP is one drawn cell, `fantail`, of 163.6 × 104 µm, with the coil pads and the
-logic pins on its top edge, the outputs on its bottom edge and the supplies on
-TopMetal2 straps (`doc/datasheet.rst`, "Layout").
+The IP is one drawn cell, `fantail`, of 79.4 × 98.5 µm (7,821 µm²), with the coil
+pads, IREF and VDD on its top edge, the outputs and VSS on its bottom edge and the
+logic inputs on its right edge. Its abstract obstructs every metal over the whole cell
+except the pins, and its routes stay within 0.5 Ω a side from the coil pads and 1 Ω
+from the supply pins at the kit's worst case and 85 °C (`doc/datasheet.rst`, "Layout").
 
 ```
  VDD ───────────┬─────────────────────────────────────┐
@@ -244,9 +246,10 @@ through eight input states, with the tail, bank, buffer and keepers as its loads
 the drawn top's route loads on ENO and ENB (16 and 6 fF, from the top's extraction),
 and checks ENO, ENB and BANK_ON in each state. Against the earlier estimates of 8 fF
 each, ctrl_delay on the extracted control moved by under 0.001 ns (clean-clone CI
-runs of 052d724 and 3767ca2). The control's die is set by the
-platform's power ring, which needs 17.5 µm of margin, and its TopMetal straps, which
-need a core of about 54 µm each way.
+runs of 052d724 and 3767ca2). The control's die has its own power grid
+(`flow/pdn.tcl`), Metal1 followpins and one pair of 4 µm TopMetal1 straps that are the
+IP's supply trunks, and 22 rows of 34 sites, which leave room for the sequencer of the
+clean start and stop (about 600 µm² of cells) at under half the rows filled.
 
 The top's margin bench is the whole circuit's, at every corner with both ranges and
 coils and no mismatch. The tail's settling run drives EN through 1 kΩ with a 100 ps
@@ -296,7 +299,8 @@ layout`, then `signoff run` on every configuration in `signoff/`. `make layout`
 takes the control through the stock OpenROAD flow into `build/flow` (`flow/run.sh`,
 which fails if `spice/fantail_ctrl.sp` is not that run's netlist), draws the core,
 tail, bank, buffer and pin keepers, copies the control's final GDS into `build/gds`,
-places and wires the six into the top, writes the top's abstract into `build/lef`,
+places and wires the six into the top with its route table
+(`build/gds/fantail_routes.csv`), writes the top's abstract into `build/lef`,
 renders `doc/fantail*.png` (generated files, made by the layout scripts), extracts
 each cell and the top with `signoff extract` into `build/magic`, and merges parallel
 fingers and folds the nets that touch only capacitors into `build/merged` (`python3
@@ -306,7 +310,9 @@ fingers and folds the nets that touch only capacitors into `build/merged` (`pyth
 mismatch samples at the slow corners, `make asymmetric` runs the start-up transient
 at typical with the seed coil's unequal shunt capacitances, and `make crossings`
 runs each block's shortest bench at the crossings of the ranges
-(`bench/crossings.toml`).
+(`bench/crossings.toml`). `make margin-routes` reruns the margin at ss_hot, 31 nH,
+range 0 over its 100 samples with the route table's largest tank resistance in series
+with each coil terminal and the largest VDD and VSS routes in the supplies.
 
 `make model` runs the model bench at typical and prints the model's longer records
 for each range and coil, the core's describing function and the phase-noise
@@ -347,11 +353,11 @@ and every open row and every part not built yet is listed with its reason in
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `fantail.sp`, which wires them; `fantail_ctrl.sp` is generated from the flow's netlist |
-| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, `plot.py`, which renders each cell's plot, one script that copies and renders the control's layout from the flow, `fantail.py`, which places and wires the six blocks into the top, and `abstract.py`, which writes a cell's LEF abstract from its GDS |
+| `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, `plot.py`, which renders each cell's plot, one script that copies and renders the control's layout from the flow, `fantail.py`, which places and wires the six blocks into the top and writes its route table, and `abstract.py`, which writes a cell's LEF abstract from its GDS |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
-| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for the control |
+| `flow/` | the stock OpenROAD flow's configuration, constraints, power grid, pin placement and run script for the control |
 | `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
-| `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the datasheet generator, and the gm/ID tables and their reader |
+| `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the route-resistance table and its bench, the datasheet generator, and the gm/ID tables and their reader |
 | `signoff/` | the locked limits, the project's configurations (the whole circuit, the top and each drawn cell) and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for their inputs and `tests/faults/` for planted faults |
 | `doc/` | the datasheet, the model, the design review table, the failure log, the crossings and the plots |
@@ -359,4 +365,4 @@ and every open row and every part not built yet is listed with its reason in
 The gm/ID tables come from `python3 -m fantail.tables`, which writes them under
 `build/`. Three kinds of generated file are committed with their generators: the
 layout plots (`make layout`), the control's SPICE netlist (`make flow`), and the
-datasheet's results table and plots (`make datasheet`).
+datasheet's results and route tables and plots (`make datasheet`).
