@@ -43,10 +43,13 @@ crossings: layout
 	done
 
 # the margin at its worst case with the route table's largest resistances in series with
-# the coil and the supplies, outside CI; recorded in the datasheet's layout section
+# the coil and the supplies, and with 1 mohm stand-ins on the same samples, outside CI;
+# recorded in the datasheet's layout section
 margin-routes: layout
 	$(SIM) margin --corner ss_hot --at coil_nh=31 --at range_sel=0 \
 	  $$($(PYTHON) -m fantail.routes_bench --series) --out build/margin_routes
+	$(SIM) margin --corner ss_hot --at coil_nh=31 --at range_sel=0 \
+	  --at r_tank=0.001 --at r_vdd=0.001 --at r_vss=0.001 --out build/margin_routes_none
 
 check: layout test signoff
 

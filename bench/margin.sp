@@ -1,5 +1,5 @@
 fantail start-up margin from the admittance across the tank
-.param range_sel=0 coil_nh=38 r_tank=1u r_vdd=1u r_vss=1u
+.param range_sel=0 coil_nh=38 r_tank=0 r_vdd=0 r_vss=0
 .include $ROOT/spice/fantail.sp
 .include $ROOT/bench/coil_pi.sp
 .include $ROOT/bench/fixture.sp
@@ -13,13 +13,19 @@ vkey key_drive 0 0
 rkey key_drive key 1k
 xsink iref en_drive 0 iref_sink
 
-* route resistances in series, left at 1 uohm here; make margin-routes sets them from the
-* layout's route table
+* route resistances in series, which make margin-routes sets from the layout's route
+* table; left out otherwise, because a resistor of a few micro-ohms stalled the operating
+* point of two mismatch samples at ss_cold. The two branches draw different mismatch for
+* the same sample, so make margin-routes compares against 1 mohm stand-ins.
+.if (r_tank > 0)
+xdut vdd_pin vss_pin iref en range key lp_pin ln_pin outp outn fantail
 rtank_p lp lp_pin {r_tank}
 rtank_n ln ln_pin {r_tank}
 rvdd vdd vdd_pin {r_vdd}
 rvss vss_pin 0 {r_vss}
-xdut vdd_pin vss_pin iref en range key lp_pin ln_pin outp outn fantail
+.else
+xdut vdd 0 iref en range key lp ln outp outn fantail
+.endif
 xcoil lp ln 0 coil_pi coil_nh={coil_nh}
 xload_p outp 0 class_e_load vsup={vdd}
 xload_n outn 0 class_e_load vsup={vdd}
