@@ -85,8 +85,9 @@ model: layout
 # the datasheet's results table and plots from a signoff run of the whole circuit, which is
 # named in them, for example make datasheet RUN="clean-clone CI run of 0312ab1"
 RUN_DIR ?= build/signoff/fantail
+ROUTES ?= $(RUN_DIR)/../../gds/fantail_routes.csv
 datasheet:
-	$(PYTHON) -m fantail.datasheet --run-dir $(RUN_DIR) --run "$(RUN)" --config $(CONFIG)
+	$(PYTHON) -m fantail.datasheet --run-dir $(RUN_DIR) --run "$(RUN)" --config $(CONFIG) --routes $(ROUTES)
 
 logic:
 	sh tb/run.sh build/logic

@@ -29,9 +29,11 @@ xbuf lp ln eno enb outp outn vdd 0 fantail_buf
 vtank tank_dc 0 0.45
 rtank_p tank_dc lp 1k
 rtank_n tank_dc ln 1k
-* route loads of ENO and ENB in the drawn top, beyond the blocks' own pins
-cwire_enable eno 0 16f
-cwire_enable_b enb 0 6f
+* route loads of ENO, ENB and BANK_ON in the drawn top, beyond the blocks' own pins
+* (the top's flat extraction less the control's, tail's, bank's and buffer's own)
+cwire_enable eno 0 30f
+cwire_enable_b enb 0 23f
+cwire_bank_on bank_on 0 29f
 
 * The extraction ties the filler cells' floating dummy poly and active to ground through
 * 1e15 ohm, and those nodes made this run about twenty times slower. 1e12 ohm from every

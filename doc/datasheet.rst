@@ -190,15 +190,20 @@ it draws, with the maximum sheet and via resistances of the kit's process specif
 own temperature coefficients; the specification gives none for the cuts, which take
 TopMetal2's 3800 ppm/K. Each tank route runs from the coil pad's lower edge down the
 TopMetal2 trunk alone, and each supply route from its pin along the strap, with every
-cut array of the path counted whole. The top's rows hold the largest tank route to
-0.5 Ω and the largest supply route to 1 Ω (``signoff/fantail_top.toml``).
+cut array of the path counted whole. Each route ends at the block's own metal, so the
+core's joins of each track to its trunk, two Via2 cuts each, are not in the table. The
+top's rows hold the largest tank route to 0.5 Ω and the largest supply route to 1 Ω
+(``signoff/fantail_top.toml``).
 
 .. include:: datasheet_routes.rst
 
 With the table's largest resistances in series, 0.374 Ω in each coil terminal,
 0.912 Ω in VDD and 0.826 Ω in VSS, ``make margin-routes`` gave a worst start-up margin
-of 2.82 over the 100 samples at ss_hot, 31 nH, range 0, against 2.84 without them
-(MARGINRUN).
+of 2.82 over the 100 samples at ss_hot, 31 nH, range 0, against 2.84 with 1 mΩ
+stand-ins on the same samples, and every sample lost 0.017 to 0.020 (run in the clean
+clone of 616d5f9 after its CI run). The stand-ins take the deck's branch with the
+series elements, which draws different mismatch for a sample than the branch that CI
+runs.
 
 The blocks, with sizes from the bounding boxes of the GDS that `make layout` writes:
 
@@ -349,7 +354,7 @@ KEY has no effect and the idle current is unchanged whether KEY is low or high.
    * - shortest OUTP or OUTN pulse, in percent of the shorter settled period
      - |keying_min_pulse|
    * - supply power while keying at tt
-     - |keying_power| at worst, 23.1 pJ a bit with 38 nH (|run|)
+     - |keying_power| at worst, 23.3 pJ a bit with 38 nH (|run|)
    * - lowest bank switch node
      - |keying_switch_node|
    * - largest voltage across the bank switch

@@ -310,7 +310,7 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        top is re-floorplanned round the RF column with the control's straps as its supply
        trunks and the keepers on end at the right edge.
      - The top's area row (area, at most 8,000 µm²) in its own configuration: 7,820.9 µm²
-       (79.4 × 98.5 µm) in the CIRUN.
+       (79.4 × 98.5 µm) in the clean-clone CI run of 616d5f9.
        The flow's routing and slack rows.
    * - N2
      - Pins and obstructions over the core covered 4.3 % of Metal3, 1.8 % of Metal4,
@@ -333,10 +333,10 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        TopMetal2 over the control's straps. ``layout/fantail.py`` tabulates every route
        at the kit's worst-case sheet and via resistance and 85 °C (C6).
      - The top's rows tank_route (at most 0.5 Ω) and supply_route (at most 1 Ω): 0.374 Ω
-       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the CIRUN.
+       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the clean-clone CI run of 616d5f9.
        ``make margin-routes`` reran the margin at ss_hot, 31 nH, range 0 with those
        resistances in series: 2.82 at worst over the 100 samples, against
-       2.84 without them (MARGINRUN).
+       2.84 with 1 mΩ stand-ins on the same samples (``make margin-routes`` in the clean clone of 616d5f9 after its CI run).
    * - N4
      - At ff_cold the buffer's input node reaches about 1.45 V at the enable edge, and
        signoff checks no voltage across devices; only the bank's switch is held by a row.

@@ -329,7 +329,7 @@ def test_route_table_lists_every_route_and_fails_without_one(tmp_path):
         Route("VDD_tail", "supply", [strip("TopMetal1", 30, 4)]),
     ])
     text = datasheet.routes_text(path, RUN_NAME)
-    assert RUN_NAME in text.splitlines()[0]
+    assert RUN_NAME in text.splitlines()[3]
     assert "LP's coil pad to the core's trunk" in text
     assert "the VDD pin to the tail's ring" in text
     with pytest.raises(datasheet.DatasheetError, match="route table"):

@@ -36,49 +36,48 @@ from the supply pins at the kit's worst case and 85 °C (`doc/datasheet.rst`, "L
 
 ## Results
 
-Figures from the clean-clone CI run of commit 08615bd on 2026-12-24 (`.ci/run`,
+Figures from the clean-clone CI run of commit 616d5f9 on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
-clone), held to two of the machine's cores. It gave SIGNOFF PASS for the whole
-circuit, for the top and for each of the six cells, and took 37.0 minutes (see "CI
-time" below). The whole IP is drawn as one cell (`layout/fantail.py`),
-the control as the stock OpenROAD flow's final layout of its RTL, and every bench of
-the whole circuit simulates the top's flat extraction, routes included, with the
-parallel fingers of each transistor merged into one multiplied device. signoff still
-labels the transistor rows "met on the schematic", because the benches' class-E load,
-the kit's sg13g2_inv_8, is simulated from the kit's netlist with no layout. The
-datasheet (`doc/datasheet.rst`) holds the same run's full table and plots.
+clone), on the machine's eight cores. It gave SIGNOFF PASS for the whole circuit, for
+the top and for each of the six cells, and took 12.2 minutes. The whole IP is drawn as
+one cell (`layout/fantail.py`), the control as the stock OpenROAD flow's final layout
+of its RTL, and every bench of the whole circuit simulates the top's flat extraction,
+routes included, with the parallel fingers of each transistor merged into one
+multiplied device. signoff still labels the transistor rows "met on the schematic",
+because the benches' class-E load, the kit's sg13g2_inv_8, is simulated from the kit's
+netlist with no layout. The datasheet (`doc/datasheet.rst`) holds the same run's full
+table and plots.
 
-The circuit is that of 15a5c26. Its benches now integrate by trapezoidal steps at
-reltol 1e-3 instead of gear steps at reltol 1e-4, and the keying pattern runs at
-40 Mbit/s, which cut their single-thread time to 43 % (see "CI time"). Against the
-side-by-side run of 15a5c26 in the same session, every row judges as many values as
-before, and the figures, all on the extracted top, moved as follows. The carrier reads up to 0.11 % higher (carrier_frequency +1.47 to +1.57 %),
-because gear's 20 ps steps read it low, and halving the new steps moves it by
-0.03 %. The model's kicked transient, at 20 ps, reads its carrier up to 0.15 % lower,
-which took model_frequency from +0.60 to +0.71 %. The range ratio and supply_pushing
-moved by under 0.0005 and 0.017. The outputs' peaks and troughs moved by up to
-0.5 % of VDD, where a step falls on each edge's overshoot. The keying figures come
-from a new pattern of twice the rate, so each symbol's settling now ends before the
-next edge on fewer periods: keying_settle moved by up to +1.3 ns (tt, 31 nH) with its
-worst case unchanged at 11.4 ns, and keying_power rose by up to 0.005 mW. Each
-bench's deck gives the A/B behind its step.
+The circuit and its benches are those of dad6030, in the compact layout: the control
+in a die of its own size, the top re-floorplanned from 163.6 × 104 µm to
+79.4 × 98.5 µm, and cut arrays in every transition of the tank and supply routes
+(`doc/datasheet.rst`, "Layout"). The margin deck gained series elements that only
+`make margin-routes` switches in. Against the clean-clone CI run of 08615bd, whose
+circuit and benches are those of dad6030, the plates that bring LP and LN down over the
+core added about 7 fF to each side and 4.7 fF across the tank, which took the carrier
+0.6 to 0.7 % lower at tt and the range ratio 0.003 lower at every corner. The new
+extraction also numbers its devices in another order, so each mismatch sample draws
+other offsets: the worst start-up margin moved from 2.86 to 2.80 (sample 51 of 100 in
+both runs), duty_mismatch_high from 53.82 to 52.74 % and duty_mismatch_low from 50.27
+to 49.82 %. The amplitude fell from 659 to 655 mV, model_frequency rose from +0.71 to
++0.92 %, and keying_switch_node went from -0.057 to -0.114 V. Every row is met.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.86 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted top | met |
+| startup_margin | at least 1.5 | 2.80 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted top | met |
 | startup_time | at most 500 ns | 43.1 ns | ss_hot, 31 nH, range 0 | extracted top | met |
-| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted top | met |
-| range_ratio | 1.10 to 1.20 | 1.120 (greatest 1.176) | ff_cold, 38 nH | extracted top | met |
-| supply_pushing | at most 3 % | 2.34 % | ss_cold, 38 nH, range 1 | extracted top | met |
-| supply_power | at most 1.2 mW | 0.971 mW | tt, 31 nH, range 1 | extracted top | met |
-| model_frequency | within ±2 % | +0.71 % (least -0.22 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
-| phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +1.57 % (38 nH: -0.24 %) | tt, 31 nH | extracted top | met |
+| amplitude | at least 300 mV | 655 mV | ss_hot, 31 nH, range 0 | extracted top | met |
+| range_ratio | 1.10 to 1.20 | 1.118 (greatest 1.173) | ff_cold, 38 nH | extracted top | met |
+| supply_pushing | at most 3 % | 2.30 % | ss_cold, 38 nH, range 1 | extracted top | met |
+| supply_power | at most 1.2 mW | 0.979 mW | tt, 31 nH, range 1 | extracted top | met |
+| model_frequency | within ±2 % | +0.92 % (least -0.13 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
+| phase_noise (stretch) | at most -110 dBc/Hz | -107.4 dBc/Hz (best -110.8) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
+| carrier_frequency | within ±3 % | +0.92 % (38 nH: -0.86 %) | tt, 31 nH | extracted top | met |
 | output_duty | 45 to 55 % | 52.6 % | ss_hot, 31 nH, range 1 | extracted top | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
-| logic_setup_slack | at least 0 ns | 5.184 ns | slow library, BANK_ON | routed netlist | met |
-| logic_hold_slack | at least 0 ns | 0.177 ns | fast library, ENB | routed netlist | met |
+| logic_setup_slack | at least 0 ns | 5.166 ns | slow library, BANK_ON | routed netlist | met |
+| logic_hold_slack | at least 0 ns | 0.180 ns | fast library, ENB | routed netlist | met |
 
 The phase-noise estimate misses the stretch goal by up to 2.7 dB. It takes the noise
 factor from the core's operating point (6.2 to 9.1 dB against the plan's 5 dB) and
@@ -98,18 +97,18 @@ circuit and run.
 | idle_current | at most 1 µA at tt | 0.018 µA | tt, KEY low and high | met |
 | power_up_current | at most 1 µA at tt | 0.019 µA | tt, supply ramped with EN open | met |
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
-| switch_voltage | at most 1.5 V | 1.429 V | ff_cold, 38 nH, range 1 | met |
+| switch_voltage | at most 1.5 V | 1.418 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
-| output_high (peak) | at least 90 % of VDD | 103.7 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -1.7 % | ss_hot, 31 nH, range 1 | met |
-| output_duty_n | 45 to 55 % | 52.54 % | ss_hot, 31 nH, range 1 | met |
-| buffer_bias_settle | at most 100 ns from EN | 38.0 ns | ss_cold, 38 nH | met |
-| buffer_bias_margin | at least 60 degrees | 86.4 | ss_cold, 31 nH, range 0 | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 50.27 to 53.82 % | ss_cold and ss_hot, 31 nH | met |
-| asymmetric_startup_time | at most 500 ns | 39.9 ns | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +1.59 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.93 to 51.36 % | ss_cold, 38 nH, seed coil's shunts | met |
+| output_high (peak) | at least 90 % of VDD | 103.5 % | ff_cold, 31 nH, range 0 | met |
+| output_low (trough) | at most 10 % of VDD | -1.2 % | ss_hot, 31 nH, range 1 | met |
+| output_duty_n | 45 to 55 % | 52.47 % | ss_hot, 31 nH, range 1 | met |
+| buffer_bias_settle | at most 100 ns from EN | 38.3 ns | ss_cold, 38 nH | met |
+| buffer_bias_margin | at least 60 degrees | 85.8 | ss_cold, 31 nH, range 0 | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 49.82 to 52.74 % | ss_cold and ss_hot, 31 nH | met |
+| asymmetric_startup_time | at most 500 ns | 40.0 ns | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_amplitude | at least 300 mV | 684 mV | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +0.94 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.89 to 51.26 % | ss_cold, 38 nH, seed coil's shunts | met |
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
@@ -123,18 +122,24 @@ on the extracted top, in the same CI run.
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | keying_bit_errors | at most 0 | 0 | every case | met |
-| keying_settle | at most 15 ns | 11.4 ns | ss_cold, 38 nH | met |
-| keying_min_pulse | at least 40 % | 44.2 % | ss_cold, 31 nH | met |
-| keying_switch_node | at least -0.3 V | -0.057 V | ff_cold, 38 nH | met |
-| keying_switch_voltage | at most 1.5 V | 1.417 V | ff_cold, 38 nH | met |
-| keying_amplitude | at least 300 mV | 580 mV | ss_cold, 31 nH | met |
-| keying_power | at most 1.2 mW at tt | 0.962 mW | tt, 31 nH | met |
+| keying_settle | at most 15 ns | 11.2 ns | ss_cold, 38 nH | met |
+| keying_min_pulse | at least 40 % | 44.3 % | ss_hot, 31 nH | met |
+| keying_switch_node | at least -0.3 V | -0.114 V | ss_hot, 38 nH | met |
+| keying_switch_voltage | at most 1.5 V | 1.412 V | ff_cold, 38 nH | met |
+| keying_amplitude | at least 300 mV | 569 mV | ss_cold, 31 nH | met |
+| keying_power | at most 1.2 mW at tt | 0.970 mW | tt, 31 nH | met |
 
 The planted faults were caught in the same run: ctrl_bank_hold gave 126 failures in
 logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. Each
 cell's faults are caught in its own configuration (below).
 
 ### CI time
+
+The compact top added no device to the whole circuit: the control's nine cells are
+those of before, and its fewer fillers fold away in the merge. Its clean-clone CI run
+of 616d5f9 took 12.2 minutes on eight cores, with 4,356 s of single-thread time for
+the whole circuit. That run was made in another session than the side-by-side runs
+below, so the two figures are not compared.
 
 The whole circuit's benches were timed side by side in one session on one 8-core
 machine with nothing else running, a clean clone of 15a5c26 first and then one of
@@ -220,11 +225,15 @@ steps above.
 
 The top and each of the six cells have their own configuration with DRC, LVS and rows
 on the cell alone, and the top's abstract is checked against its layout. The figures
-are from the clean-clone CI run of 08615bd, on the extracted cells, and equal those of 052d724.
+are from the clean-clone CI run of 616d5f9, on the extracted cells; those of the core,
+tail, bank and buffer equal those of 052d724.
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
-| fantail | 163.6 × 104 µm | top_startup_margin | at least 1.5 | 3.01 at ss_hot, 31 nH, range 0 |
+| fantail | 79.4 × 98.5 µm | top_startup_margin | at least 1.5 | 2.97 at ss_hot, 31 nH, range 0 |
+| | | area | at most 8,000 µm² | 7,820.9 µm² |
+| | | tank_route | at most 0.5 Ω | 0.374 Ω, LP and LN to the buffer |
+| | | supply_route | at most 1 Ω | 0.912 Ω, VDD to the bank |
 | fantail_core | 19.96 × 19.76 µm | core_conductance | at least 2.13 mS | 2.78 mS at ss_hot |
 | fantail_tail | 45.12 × 11.1 µm | tail_current | 420 to 580 µA | 457 to 540 µA |
 | | | tail_settle | at most 100 ns from EN | 24.7 ns at ss_cold |
@@ -232,9 +241,9 @@ are from the clean-clone CI run of 08615bd, on the extracted cells, and equal th
 | | | bank_step | 130 to 250 fF | 168.4 fF at ff_cold to 208.6 fF at ss_cold |
 | fantail_buf | 28.4 × 24.63 µm | buffer_duty_low, _high | 45 to 55 % | 49.83 % at ff_cold to 50.69 % at ss_hot |
 | | | buffer_load | at most 40 µS | 20.3 µS at ss_cold |
-| fantail_keep | 35.32 × 3.73 µm | keep_pin_max | at most 2 µA | 1.36 µA at ff_cold |
+| fantail_keep | 35.32 × 4.73 µm | keep_pin_max | at most 2 µA | 1.36 µA at ff_cold |
 | | | keep_pin_min | at least 10 nA | 268 nA at ss_hot |
-| fantail_ctrl | 93.12 × 94.5 µm | ctrl_delay | at most 1 ns | 0.52 ns at ss_cold |
+| fantail_ctrl | 18.24 × 87.78 µm | ctrl_delay | at most 1 ns | 0.65 ns at ss_cold |
 | | | ctrl_levels | 0 errors | 0 |
 
 The buffer's bench drives LP and LN with a 1 GHz sine of 300 mV differential peak,
@@ -243,10 +252,11 @@ the smallest amplitude that the specification allows, through 515 Ω a side (hal
 tank from an AC run. The keepers' bench holds each pin at VDD through 1 kΩ, and at
 0.3 V. The control's bench drives EN, RANGE and KEY through 1 kΩ with 100 ps edges
 through eight input states, with the tail, bank, buffer and keepers as its loads and
-the drawn top's route loads on ENO and ENB (16 and 6 fF, from the top's extraction),
-and checks ENO, ENB and BANK_ON in each state. Against the earlier estimates of 8 fF
-each, ctrl_delay on the extracted control moved by under 0.001 ns (clean-clone CI
-runs of 052d724 and 3767ca2). The control's die has its own power grid
+the drawn top's route loads on ENO, ENB and BANK_ON (30, 23 and 29 fF, the top's flat
+extraction less the blocks' own), and checks ENO, ENB and BANK_ON in each state. The
+compact top's longer logic routes raised those loads from 16, 6 and 0 fF, which took
+ctrl_delay from 0.55 to 0.65 ns at ss_cold (``signoff run`` of the control's
+configuration on the working tree of 616d5f9, before and after). The control's die has its own power grid
 (`flow/pdn.tcl`), Metal1 followpins and one pair of 4 µm TopMetal1 straps that are the
 IP's supply trunks, and 22 rows of 34 sites, which leave room for the sequencer of the
 clean start and stop (about 600 µm² of cells) at under half the rows filled.
@@ -325,7 +335,7 @@ one that the flow makes, so the transistor-level benches always simulate the flo
 netlist. `make datasheet RUN="NAME"` remakes the datasheet's results table and plots
 (`doc/datasheet_results.rst`, `doc/datasheet_*.png`) from the signoff run in
 `build/signoff/fantail`, named NAME in every caption. It reruns the start-up case at
-ss_cold for its waveform, which took 35 s for the run of 08615bd.
+ss_cold for its waveform, which took 39 s for the run of 616d5f9.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`,
