@@ -5,7 +5,7 @@ import pcells  # noqa: F401  registers the kit's PCells
 from plot import render
 
 # device sizes, as in spice/fantail_bank.sp
-FIXED_SIDE = 3.0
+FIXED_SIDE = 2.0
 SWITCHED_SIDE = 16.6
 SWITCH_W, SWITCH_NG = 30.0, 5
 PULL_W = 0.3
@@ -147,7 +147,9 @@ label("TopMetal1", "LN", -mim_left - SWITCHED_SIDE / 2, SWITCHED_SIDE / 2)
 
 # fixed MIM on the axis, LP on top and LN below
 fixed = device("cmim", {"w": um(FIXED_SIDE), "l": um(FIXED_SIDE)}, -FIXED_SIDE / 2, FIXED_Y - FIXED_SIDE / 2)
-fixed_plate = right_edge(fixed, "TopMetal1") - FIXED_SIDE / 2
+# the PCell's plate is narrower than TopMetal1's 1.64 um minimum on a 2 um MIM
+fixed_plate = max(right_edge(fixed, "TopMetal1") - FIXED_SIDE / 2, 0.82)
+box("TopMetal1", -fixed_plate, FIXED_Y - fixed_plate, fixed_plate, FIXED_Y + fixed_plate)
 box("TopMetal1", -plate_inner - 0.4, FIXED_Y - 1.25, -fixed_plate + 0.3, FIXED_Y + 1.25)
 landing = fixed_plate + 1.64
 box("Metal5", FIXED_SIDE / 2, FIXED_Y - 1.25, landing + 2.8, FIXED_Y + 1.25)

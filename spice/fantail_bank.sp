@@ -1,9 +1,10 @@
 .subckt fantail_bank LP LN BANK_ON EN VDD VSS
 
 * fixed tank cap
-* trimmed on the typical kicked run to 1.000 GHz with 38 nH; 13.5 fF is all the
-* core's large-signal capacitance leaves of the 0.644 pF range-0 tank
-xcfix LP LN cap_cmim w=3u l=3u
+* trimmed on the typical kicked run to 1.000 GHz with 38 nH, what the core's
+* large-signal capacitance and the compact top's routes leave of the 0.644 pF range-0
+* tank; the routes' plates over the core took 3 um sides down to 2 um
+xcfix LP LN cap_cmim w=2u l=2u
 
 * switched branch
 * 413 fF each, sized on the typical kicked run for a range ratio of 1.15; the step the
