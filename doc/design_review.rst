@@ -117,7 +117,11 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - range_ratio at every corner, on the extracted core, tail and bank. The
        clean-clone CI run of e80002f gave 1.122 to 1.181 over the locked corners, and
        ``signoff sim`` of the ratio bench at tt gave 1.145 (38 nH) and 1.153 (31 nH)
-       on the extracted cells, so no re-centring was made.
+       on the extracted cells, so no re-centring was made. The compact top's plates over
+       the core took the ratio 0.003 and the carrier 0.6 to 0.7 % lower (clean-clone CI
+       run of 616d5f9), and the fixed MIM was cut from 3 to 2 µm sides, which gave 1.119
+       to 1.175 and a carrier of -0.35 and +1.47 % at tt (clean-clone CI run of
+       98552de).
    * - S1
      - Margin and amplitude must hold on extracted transistors, but the benches run the
        schematics, so layout resistance in the pairs and bank is never counted.
@@ -310,7 +314,7 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        top is re-floorplanned round the RF column with the control's straps as its supply
        trunks and the keepers on end at the right edge.
      - The top's area row (area, at most 8,000 µm²) in its own configuration: 7,820.9 µm²
-       (79.4 × 98.5 µm) in the clean-clone CI run of 616d5f9.
+       (79.4 × 98.5 µm) in the clean-clone CI run of 98552de.
        The flow's routing and slack rows.
    * - N2
      - Pins and obstructions over the core covered 4.3 % of Metal3, 1.8 % of Metal4,
@@ -333,10 +337,11 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        TopMetal2 over the control's straps. ``layout/fantail.py`` tabulates every route
        at the kit's worst-case sheet and via resistance and 85 °C (C6).
      - The top's rows tank_route (at most 0.5 Ω) and supply_route (at most 1 Ω): 0.374 Ω
-       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the clean-clone CI run of 616d5f9.
+       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the clean-clone CI run of 98552de.
        ``make margin-routes`` reran the margin at ss_hot, 31 nH, range 0 with those
-       resistances in series: 2.82 at worst over the 100 samples, against
-       2.84 with 1 mΩ stand-ins on the same samples (``make margin-routes`` in the clean clone of 616d5f9 after its CI run).
+       resistances in series: 2.86 at worst over the 100 samples, against
+       2.88 with 1 mΩ stand-ins on the same samples (``make margin-routes`` in the
+       clean clone of 98552de after its CI run).
    * - N4
      - At ff_cold the buffer's input node reaches about 1.45 V at the enable edge, and
        signoff checks no voltage across devices; only the bank's switch is held by a row.

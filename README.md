@@ -36,7 +36,7 @@ from the supply pins at the kit's worst case and 85 °C (`doc/datasheet.rst`, "L
 
 ## Results
 
-Figures from the clean-clone CI run of commit 616d5f9 on 2026-12-24 (`.ci/run`,
+Figures from the clean-clone CI run of commit 98552de on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
 clone), on the machine's eight cores. It gave SIGNOFF PASS for the whole circuit, for
 the top and for each of the six cells, and took 12.2 minutes. The whole IP is drawn as
@@ -51,29 +51,32 @@ table and plots.
 The circuit and its benches are those of dad6030, in the compact layout: the control
 in a die of its own size, the top re-floorplanned from 163.6 × 104 µm to
 79.4 × 98.5 µm, and cut arrays in every transition of the tank and supply routes
-(`doc/datasheet.rst`, "Layout"). The margin deck gained series elements that only
-`make margin-routes` switches in. Against the clean-clone CI run of 08615bd, whose
-circuit and benches are those of dad6030, the plates that bring LP and LN down over the
-core added about 7 fF to each side and 4.7 fF across the tank, which took the carrier
-0.6 to 0.7 % lower at tt and the range ratio 0.003 lower at every corner. The new
-extraction also numbers its devices in another order, so each mismatch sample draws
-other offsets: the worst start-up margin moved from 2.86 to 2.80 (sample 51 of 100 in
-both runs), duty_mismatch_high from 53.82 to 52.74 % and duty_mismatch_low from 50.27
-to 49.82 %. The amplitude fell from 659 to 655 mV, model_frequency rose from +0.71 to
-+0.92 %, and keying_switch_node went from -0.057 to -0.114 V. Every row is met.
+(`doc/datasheet.rst`, "Layout"). The plates that bring LP and LN down over the core
+added about 7 fF to each side and 4.7 fF across the tank, which took the carrier 0.6 to
+0.7 % lower at tt and the range ratio 0.003 lower at every corner (clean-clone CI run
+of 616d5f9). The bank's fixed MIM was re-trimmed from 3 to 2 µm sides, which brought
+the carrier back to -0.35 % with 38 nH and +1.47 % with 31 nH, against -0.24 and
++1.57 % in the clean-clone CI run of 08615bd, whose circuit and benches are those of
+dad6030, and the ratio to 1.119 to 1.175, against 1.120 to 1.176. The new extraction
+numbers its devices in another order, so each mismatch sample draws other offsets: the
+worst start-up margin moved from 2.86 to 2.84 (sample 51 of 100 in both runs), and
+duty_mismatch_high from 53.82 to 52.91 %. keying_switch_node went from -0.056 to
+-0.115 V, model_frequency from +0.71 to +0.94 % and output_low from -1.7 to -1.0 % of
+VDD. Every row is met. The margin deck gained series elements that only
+`make margin-routes` switches in.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| startup_margin | at least 1.5 | 2.80 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted top | met |
+| startup_margin | at least 1.5 | 2.84 | ss_hot, 31 nH, range 0, mismatch sample 51 of 100 | extracted top | met |
 | startup_time | at most 500 ns | 43.1 ns | ss_hot, 31 nH, range 0 | extracted top | met |
-| amplitude | at least 300 mV | 655 mV | ss_hot, 31 nH, range 0 | extracted top | met |
-| range_ratio | 1.10 to 1.20 | 1.118 (greatest 1.173) | ff_cold, 38 nH | extracted top | met |
-| supply_pushing | at most 3 % | 2.30 % | ss_cold, 38 nH, range 1 | extracted top | met |
-| supply_power | at most 1.2 mW | 0.979 mW | tt, 31 nH, range 1 | extracted top | met |
-| model_frequency | within ±2 % | +0.92 % (least -0.13 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
-| phase_noise (stretch) | at most -110 dBc/Hz | -107.4 dBc/Hz (best -110.8) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +0.92 % (38 nH: -0.86 %) | tt, 31 nH | extracted top | met |
-| output_duty | 45 to 55 % | 52.6 % | ss_hot, 31 nH, range 1 | extracted top | met |
+| amplitude | at least 300 mV | 659 mV | ss_hot, 31 nH, range 0 | extracted top | met |
+| range_ratio | 1.10 to 1.20 | 1.119 (greatest 1.175) | ff_cold, 38 nH | extracted top | met |
+| supply_pushing | at most 3 % | 2.34 % | ss_cold, 38 nH, range 1 | extracted top | met |
+| supply_power | at most 1.2 mW | 0.980 mW | tt, 31 nH, range 1 | extracted top | met |
+| model_frequency | within ±2 % | +0.94 % (least -0.14 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
+| phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
+| carrier_frequency | within ±3 % | +1.47 % (38 nH: -0.35 %) | tt, 31 nH | extracted top | met |
+| output_duty | 45 to 55 % | 52.7 % | ss_hot, 31 nH, range 1 | extracted top | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
 | logic_setup_slack | at least 0 ns | 5.166 ns | slow library, BANK_ON | routed netlist | met |
@@ -100,15 +103,15 @@ circuit and run.
 | switch_voltage | at most 1.5 V | 1.418 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
 | output_high (peak) | at least 90 % of VDD | 103.5 % | ff_cold, 31 nH, range 0 | met |
-| output_low (trough) | at most 10 % of VDD | -1.2 % | ss_hot, 31 nH, range 1 | met |
-| output_duty_n | 45 to 55 % | 52.47 % | ss_hot, 31 nH, range 1 | met |
+| output_low (trough) | at most 10 % of VDD | -1.0 % | ss_hot, 31 nH, range 1 | met |
+| output_duty_n | 45 to 55 % | 52.52 % | ss_hot, 31 nH, range 1 | met |
 | buffer_bias_settle | at most 100 ns from EN | 38.3 ns | ss_cold, 38 nH | met |
 | buffer_bias_margin | at least 60 degrees | 85.8 | ss_cold, 31 nH, range 0 | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 49.82 to 52.74 % | ss_cold and ss_hot, 31 nH | met |
-| asymmetric_startup_time | at most 500 ns | 40.0 ns | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_amplitude | at least 300 mV | 684 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +0.94 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.89 to 51.26 % | ss_cold, 38 nH, seed coil's shunts | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 49.87 to 52.91 % | ss_cold and ss_hot, 31 nH | met |
+| asymmetric_startup_time | at most 500 ns | 39.9 ns | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.48 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.90 to 51.29 % | ss_cold, 38 nH, seed coil's shunts | met |
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
@@ -122,12 +125,12 @@ on the extracted top, in the same CI run.
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | keying_bit_errors | at most 0 | 0 | every case | met |
-| keying_settle | at most 15 ns | 11.2 ns | ss_cold, 38 nH | met |
-| keying_min_pulse | at least 40 % | 44.3 % | ss_hot, 31 nH | met |
-| keying_switch_node | at least -0.3 V | -0.114 V | ss_hot, 38 nH | met |
-| keying_switch_voltage | at most 1.5 V | 1.412 V | ff_cold, 38 nH | met |
-| keying_amplitude | at least 300 mV | 569 mV | ss_cold, 31 nH | met |
-| keying_power | at most 1.2 mW at tt | 0.970 mW | tt, 31 nH | met |
+| keying_settle | at most 15 ns | 11.5 ns | ss_cold, 38 nH | met |
+| keying_min_pulse | at least 40 % | 44.1 % | ss_hot, 31 nH | met |
+| keying_switch_node | at least -0.3 V | -0.115 V | ss_hot, 38 nH | met |
+| keying_switch_voltage | at most 1.5 V | 1.413 V | ff_cold, 38 nH | met |
+| keying_amplitude | at least 300 mV | 573 mV | ss_cold, 31 nH | met |
+| keying_power | at most 1.2 mW at tt | 0.971 mW | tt, 31 nH | met |
 
 The planted faults were caught in the same run: ctrl_bank_hold gave 126 failures in
 logic_bench and ctrl_key_or (KEY joined to RANGE by OR instead of XOR) 14. Each
@@ -137,7 +140,7 @@ cell's faults are caught in its own configuration (below).
 
 The compact top added no device to the whole circuit: the control's nine cells are
 those of before, and its fewer fillers fold away in the merge. Its clean-clone CI run
-of 616d5f9 took 12.2 minutes on eight cores, with 4,356 s of single-thread time for
+of 98552de took 12.2 minutes on eight cores, with 4,312 s of single-thread time for
 the whole circuit. That run was made in another session than the side-by-side runs
 below, so the two figures are not compared.
 
@@ -225,12 +228,12 @@ steps above.
 
 The top and each of the six cells have their own configuration with DRC, LVS and rows
 on the cell alone, and the top's abstract is checked against its layout. The figures
-are from the clean-clone CI run of 616d5f9, on the extracted cells; those of the core,
+are from the clean-clone CI run of 98552de, on the extracted cells; those of the core,
 tail, bank and buffer equal those of 052d724.
 
 | cell | size | row | limit | worst figure (extracted) |
 |---|---|---|---|---|
-| fantail | 79.4 × 98.5 µm | top_startup_margin | at least 1.5 | 2.97 at ss_hot, 31 nH, range 0 |
+| fantail | 79.4 × 98.5 µm | top_startup_margin | at least 1.5 | 3.01 at ss_hot, 31 nH, range 0 |
 | | | area | at most 8,000 µm² | 7,820.9 µm² |
 | | | tank_route | at most 0.5 Ω | 0.374 Ω, LP and LN to the buffer |
 | | | supply_route | at most 1 Ω | 0.912 Ω, VDD to the bank |
@@ -255,11 +258,11 @@ through eight input states, with the tail, bank, buffer and keepers as its loads
 the drawn top's route loads on ENO, ENB and BANK_ON (30, 23 and 29 fF, the top's flat
 extraction less the blocks' own), and checks ENO, ENB and BANK_ON in each state. The
 compact top's longer logic routes raised those loads from 16, 6 and 0 fF, which took
-ctrl_delay from 0.55 to 0.65 ns at ss_cold (``signoff run`` of the control's
-configuration on the working tree of 616d5f9, before and after). The control's die has its own power grid
-(`flow/pdn.tcl`), Metal1 followpins and one pair of 4 µm TopMetal1 straps that are the
-IP's supply trunks, and 22 rows of 34 sites, which leave room for the sequencer of the
-clean start and stop (about 600 µm² of cells) at under half the rows filled.
+ctrl_delay from 0.55 to 0.65 ns at ss_cold (clean-clone CI runs of 616d5f9 and
+98552de). The control's die has its own power grid (`flow/pdn.tcl`), Metal1 followpins
+and one pair of 4 µm TopMetal1 straps that are the IP's supply trunks, and 22 rows of
+34 sites, which leave room for the sequencer of the clean start and stop (about
+600 µm² of cells) at under half the rows filled.
 
 The top's margin bench is the whole circuit's, at every corner with both ranges and
 coils and no mismatch. The tail's settling run drives EN through 1 kΩ with a 100 ps
@@ -335,7 +338,7 @@ one that the flow makes, so the transistor-level benches always simulate the flo
 netlist. `make datasheet RUN="NAME"` remakes the datasheet's results table and plots
 (`doc/datasheet_results.rst`, `doc/datasheet_*.png`) from the signoff run in
 `build/signoff/fantail`, named NAME in every caption. It reruns the start-up case at
-ss_cold for its waveform, which took 39 s for the run of 616d5f9.
+ss_cold for its waveform; the whole remake took 45 s for the run of 98552de.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`,
