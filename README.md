@@ -305,10 +305,11 @@ spread the carrier from -4.1 % to +5.5 %.
 ## Use
 
     make          # the whole circuit at typical: frequency, amplitude, margin and power, both ranges and coils
-    make check    # the tests: pytest, then signoff run on every configuration in signoff/, whole
+    make check    # the tests: layout, pytest, then signoff run on every configuration in signoff/, whole
 
-`make check` is the test command that CI runs (`.ci/run`): the pytest tests, `make
-layout`, then `signoff run` on every configuration in `signoff/`. `make layout`
+`make check` is the test command that CI runs (`.ci/run`): `make layout`, the pytest
+tests, which read the top's abstract, then `signoff run` on every configuration in
+`signoff/`. `make layout`
 takes the control through the stock OpenROAD flow into `build/flow` (`flow/run.sh`,
 which fails if `spice/fantail_ctrl.sp` is not that run's netlist), draws the core,
 tail, bank, buffer and pin keepers, copies the control's final GDS into `build/gds`,
