@@ -141,7 +141,7 @@ def sheets(names, length, width):
 
 
 def record(name, kind, parts):
-    table.append(routes.Route(name, kind, [part for part in parts if part is not None]))
+    table.append(routes.Route(name, kind, parts))
 
 
 # blocks
@@ -363,15 +363,14 @@ vss_feed("VSS_bank", (POCKET[0], riser[1], POCKET[1], BANK_Y - 12.7), [
 plate = (AXIS + 16.0, BANK_Y - 11.0, POCKET[1], BANK_Y - 4.055)
 box("Metal1", *plate)
 high = (CROSSING, BANK_Y - 11.0, POCKET[1], BANK_Y - 4.3)
-low = high
 for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
     box(metal, *high)
 vdd_feed("VDD_bank", high, [
     array("TopVia1", *high),
     array("Via4", *high),
     array("Via3", *high),
-    array("Via2", *low),
-    array("Via1", *low),
+    array("Via2", *high),
+    array("Via1", *high),
 ])
 
 # core VSS

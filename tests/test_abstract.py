@@ -500,12 +500,6 @@ def test_pins_off_the_edge_fail_unless_named(tiny):
     assert "pins RANGE do not reach the edge" in done.stderr
 
 
-def test_an_inner_pin_that_is_no_port_fails(tiny):
-    done, _ = abstract_of(tiny, "--ports", PORTS, "--inner-pins", "EN,RANGE,IREF")
-    assert done.returncode != 0
-    assert "--inner-pins names IREF" in done.stderr
-
-
 def test_klayout_puts_the_gds_where_the_lef_shapes_are(lef, tiny, tmp_path):
     place = tmp_path / "placed.def"
     place.write_text(DEF)
@@ -527,28 +521,19 @@ def test_ports_come_from_the_schematic(tiny, tmp_path):
     assert list(parse(lef.read_text())["pins"]) == PORTS.split()
 
 
-def test_a_port_without_a_top_cell_label_fails(tiny):
-    done, _ = abstract_of(tiny, "--ports", PORTS + " IREF")
+@pytest.mark.parametrize("arguments, messages", [
+    (["--ports", PORTS + " IREF"], ["no label", "IREF"]),
+    (["--ports", PORTS + " KEY"], ["KEY", "no Metal3"]),
+    (["--ports", PORTS + " TAP"], ["VSS and TAP"]),
+    (["--ports", PORTS, "--direction", "EN=IN"], ["--direction EN=IN"]),
+    (["--ports", PORTS, "--inner-pins", "EN,RANGE,IREF"], ["--inner-pins names IREF"]),
+], ids=["port without label", "label off metal", "two ports on one piece", "unknown direction",
+        "inner pin no port"])
+def test_bad_ports_fail(tiny, arguments, messages):
+    done, _ = abstract_of(tiny, *arguments)
     assert done.returncode != 0
-    assert "no label" in done.stderr and "IREF" in done.stderr
-
-
-def test_a_port_label_off_metal_fails(tiny):
-    done, _ = abstract_of(tiny, "--ports", PORTS + " KEY")
-    assert done.returncode != 0
-    assert "KEY" in done.stderr and "no Metal3" in done.stderr
-
-
-def test_two_ports_on_one_piece_of_metal_fail(tiny):
-    done, _ = abstract_of(tiny, "--ports", PORTS + " TAP")
-    assert done.returncode != 0
-    assert "VSS and TAP" in done.stderr
-
-
-def test_an_unknown_direction_fails(tiny):
-    done, _ = abstract_of(tiny, "--ports", PORTS, "--direction", "EN=IN")
-    assert done.returncode != 0
-    assert "--direction EN=IN" in done.stderr
+    for message in messages:
+        assert message in done.stderr
 
 
 # The top's blocks and its LP and LN trunks must be obstructed on every metal; a pin over
