@@ -134,10 +134,11 @@ the model bench's 5 % plus 0.1 fF, and the model takes their mean. Against the t
 dad6030 (8.5, 8.9, 1.3 and 1.4 fF), most of the rise is the plates that bring LP and LN
 down over the core with their cut arrays. They took the carrier at tt 0.6 to 0.7 % lower
 (-0.86 % with 38 nH and +0.92 % with 31 nH, against -0.24 and +1.57 %) and the range
-ratio 0.003 lower at every corner (clean-clone CI run of 616d5f9). The bank's fixed MIM
+ratio 0.003 lower at every corner (extracted top, clean-clone CI run of 616d5f9). The
+bank's fixed MIM
 was re-trimmed from 3 to 2 µm sides, which brought the carrier back to -0.35 and
 +1.47 % and the ratio to 1.119 to 1.175, against 1.120 to 1.176 before the compact top
-(|run|).
+(extracted top, |run|).
 
 .. figure:: fantail.png
    :width: 500px
@@ -201,8 +202,8 @@ top's rows hold the largest tank route to 0.5 Ω and the largest supply route to
 With the table's largest resistances in series, 0.374 Ω in each coil terminal,
 0.912 Ω in VDD and 0.826 Ω in VSS, ``make margin-routes`` gave a worst start-up margin
 of 2.86 over the 100 samples at ss_hot, 31 nH, range 0, against 2.88 with 1 mΩ
-stand-ins on the same samples, and every sample lost 0.014 to 0.018 (run in the clean
-clone of 98552de after its CI run). The stand-ins take the deck's branch with the
+stand-ins on the same samples, and every sample lost 0.014 to 0.018 (extracted top, run
+in the clean clone of 98552de after its CI run). The stand-ins take the deck's branch with the
 series elements, which draws different mismatch for a sample than the branch that CI
 runs.
 

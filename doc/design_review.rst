@@ -118,10 +118,10 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        clean-clone CI run of e80002f gave 1.122 to 1.181 over the locked corners, and
        ``signoff sim`` of the ratio bench at tt gave 1.145 (38 nH) and 1.153 (31 nH)
        on the extracted cells, so no re-centring was made. The compact top's plates over
-       the core took the ratio 0.003 and the carrier 0.6 to 0.7 % lower (clean-clone CI
-       run of 616d5f9), and the fixed MIM was cut from 3 to 2 µm sides, which gave 1.119
-       to 1.175 and a carrier of -0.35 and +1.47 % at tt (clean-clone CI run of
-       98552de).
+       the core took the ratio 0.003 and the carrier 0.6 to 0.7 % lower (extracted top,
+       clean-clone CI run of 616d5f9), and the fixed MIM was cut from 3 to 2 µm sides, which gave 1.119
+       to 1.175 and a carrier of -0.35 and +1.47 % at tt (extracted top, clean-clone CI
+       run of 98552de).
    * - S1
      - Margin and amplitude must hold on extracted transistors, but the benches run the
        schematics, so layout resistance in the pairs and bank is never counted.
@@ -339,9 +339,9 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - The top's rows tank_route (at most 0.5 Ω) and supply_route (at most 1 Ω): 0.374 Ω
        (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the clean-clone CI run of 98552de.
        ``make margin-routes`` reran the margin at ss_hot, 31 nH, range 0 with those
-       resistances in series: 2.86 at worst over the 100 samples, against
-       2.88 with 1 mΩ stand-ins on the same samples (``make margin-routes`` in the
-       clean clone of 98552de after its CI run).
+       resistances in series: 2.86 at worst over the 100 samples, against 2.88 with
+       1 mΩ stand-ins on the same samples (extracted top, in the clean clone of 98552de
+       after its CI run).
    * - N4
      - At ff_cold the buffer's input node reaches about 1.45 V at the enable edge, and
        signoff checks no voltage across devices; only the bank's switch is held by a row.

@@ -411,7 +411,7 @@ Supply feeds loaded LN alone
 In the first re-floorplan of the compact IP, the supply feeds ran from each block to the
 pocket right of the column, under and beside LN's trunk and nowhere near LP's. The model
 bench refused the extracted top (``signoff sim`` of the model bench at tt on the working
-tree of dad6030): the route loads came out at 15.7 fF on LP and 23.4 fF on LN, against
+tree of dad6030, extracted top): the route loads came out at 15.7 fF on LP and 23.4 fF on LN, against
 its 5 % plus 0.1 fF. The bands of Metal2 to Metal5 that cross under LN now have twins of
 the same extent under LP, the TopMetal1 that doubled the trunks between the blocks was
 taken out, and the VDD feeds' risers keep 7 µm off LN's trunk. The loads are now
@@ -426,3 +426,34 @@ floating dummies into series combinations, which hold less summed capacitance th
 lines they replace; the old die's ring and straps had kept the share above half. No
 bench of the whole circuit simulates the control alone, so its configuration there now
 takes signoff's own extraction, and the top's merged extraction still folds the fillers.
+
+Micro-ohm series resistors stalled the margin's operating point
+---------------------------------------------------------------
+The route resistances were first added to the margin deck for good, at 1 µΩ unless
+``make margin-routes`` set them. In the first clean-clone CI run of the compact top
+(4b8dcb3, stopped), two mismatch samples at ss_cold (31 and 38 nH, range 0, sample 100)
+were still in their operating point after 14 minutes, against under a second a run. A
+conductance of 10^6 S beside the kit's gmin left the matrix ill-conditioned. The
+elements now stand in an ``.if`` branch that only non-zero resistances take, and the
+branch that CI runs wires the circuit as before.
+
+Mirrored band shorted ENO and ENB to VSS
+----------------------------------------
+The bank's VSS band under LP's trunk was first placed at ``AXIS - x`` rather than
+``2 * AXIS - x``, so it ran to the cell's left edge across the logic spines, and its
+Via3 array joined them. The top's LVS found ENO and ENB merged into VSS (working tree
+of dad6030, before the first commit of the compact top); the twin is now mirrored
+about the axis.
+
+Cut arrays with uneven cuts
+---------------------------
+The top's cut arrays first rounded each edge of every cut to the 5 nm grid on its own,
+so some Via1 to Via3 cuts came out 0.185 µm tall and failed V1.a to V3.a in the kit's
+DRC (same working tree). Each cut now takes its rounded corner and the cut's size.
+
+Fixed MIM of 2 µm under TopMetal1's minimum width
+-------------------------------------------------
+With the bank re-trimmed to a 2 µm fixed MIM, the PCell's TopMetal1 plate is 1.26 µm
+wide, under the 1.64 µm minimum (TM1.a in the bank's DRC, working tree of 616d5f9).
+The bank now widens it to 1.64 µm within the MIM and moves LN's landing to keep its
+space.

@@ -53,8 +53,8 @@ in a die of its own size, the top re-floorplanned from 163.6 × 104 µm to
 79.4 × 98.5 µm, and cut arrays in every transition of the tank and supply routes
 (`doc/datasheet.rst`, "Layout"). The plates that bring LP and LN down over the core
 added about 7 fF to each side and 4.7 fF across the tank, which took the carrier 0.6 to
-0.7 % lower at tt and the range ratio 0.003 lower at every corner (clean-clone CI run
-of 616d5f9). The bank's fixed MIM was re-trimmed from 3 to 2 µm sides, which brought
+0.7 % lower at tt and the range ratio 0.003 lower at every corner (extracted top,
+clean-clone CI run of 616d5f9). The bank's fixed MIM was re-trimmed from 3 to 2 µm sides, which brought
 the carrier back to -0.35 % with 38 nH and +1.47 % with 31 nH, against -0.24 and
 +1.57 % in the clean-clone CI run of 08615bd, whose circuit and benches are those of
 dad6030, and the ratio to 1.119 to 1.175, against 1.120 to 1.176. The new extraction
@@ -139,10 +139,30 @@ cell's faults are caught in its own configuration (below).
 ### CI time
 
 The compact top added no device to the whole circuit: the control's nine cells are
-those of before, and its fewer fillers fold away in the merge. Its clean-clone CI run
-of 98552de took 12.2 minutes on eight cores, with 4,312 s of single-thread time for
-the whole circuit. That run was made in another session than the side-by-side runs
-below, so the two figures are not compared.
+those of before, and its fewer fillers fold away in the merge (372 floating nets
+folded in the top's extraction, against 895). In this session, on one 8-core machine
+with nothing else running, the clean-clone CI run of the head e3a3c7a took 12.5
+minutes, and a clean clone of dad6030 was then run with `make layout` and `signoff run
+signoff/fantail.toml` for comparison. Single-thread time of the whole circuit's
+benches, the sum of their run folders' spans from their file times:
+
+| bench | runs | dad6030 | e3a3c7a |
+|---|---|---|---|
+| margin | 800 | 894 s | 928 s |
+| tran | 20 | 853 s | 814 s |
+| duty | 60 | 853 s | 792 s |
+| keying | 9 | 814 s | 642 s |
+| push | 16 | 463 s | 466 s |
+| model | 16 | 441 s | 448 s |
+| ratio | 8 | 137 s | 147 s |
+| flow | 1 | 58 s | 42 s |
+| loop, power_up, idle, logic | 15 | 25 s | 25 s |
+| whole circuit | | 4,538 s | 4,303 s |
+
+The whole circuit's rows took 596 and 567 s of wall time. In the CI run of e3a3c7a the
+packages, `make layout` and the tests took about 84 s before them, and the seven
+cells' configurations 97 s after. On two cores that projects to about 4,303 / 2 =
+2,152 s plus those serial parts, some 2,330 s or 39 minutes, against CI's 120.
 
 The whole circuit's benches were timed side by side in one session on one 8-core
 machine with nothing else running, a clean clone of 15a5c26 first and then one of
@@ -258,8 +278,8 @@ through eight input states, with the tail, bank, buffer and keepers as its loads
 the drawn top's route loads on ENO, ENB and BANK_ON (30, 23 and 29 fF, the top's flat
 extraction less the blocks' own), and checks ENO, ENB and BANK_ON in each state. The
 compact top's longer logic routes raised those loads from 16, 6 and 0 fF, which took
-ctrl_delay from 0.55 to 0.65 ns at ss_cold (clean-clone CI runs of 616d5f9 and
-98552de). The control's die has its own power grid (`flow/pdn.tcl`), Metal1 followpins
+ctrl_delay from 0.55 to 0.65 ns at ss_cold (extracted control, clean-clone CI runs of
+616d5f9 and 98552de). The control's die has its own power grid (`flow/pdn.tcl`), Metal1 followpins
 and one pair of 4 µm TopMetal1 straps that are the IP's supply trunks, and 22 rows of
 34 sites, which leave room for the sequencer of the clean start and stop (about
 600 µm² of cells) at under half the rows filled.
