@@ -377,4 +377,15 @@ the carrier, for openings and closings apart, at every corner with both coils an
 RANGE low, and at tt with 38 nH and RANGE high. The settling is mostly the
 amplitude's own settling to the new range.
 
+Device voltages
+~~~~~~~~~~~~~~~
+
+No transistor of the IP sees more than 1.5 V across any two of its terminals. The
+stress bench runs the extracted top at ff_cold, the highest supply, through the enable
+edge, five KEY edges 20 ns apart and the disable edge, with both coils and RANGE low,
+and reads every node that a transistor touches: |device_stress| at worst (|run|).
+The worst is drain to source of the buffer's upper output PMOS on the OUTP side just
+after EN falls, when the node between it and the NOR's enable PMOS rises above the
+supply.
+
 .. include:: datasheet_results.rst

@@ -348,7 +348,11 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - Serious
      - A device-stress bench over enable, keying and disable at ff_cold, planned with the
        clean start and stop.
-     - Nothing yet.
+     - device_stress, on the extracted top at ff_cold with both coils: 1.4535 V at worst
+       in the clean-clone CI run of 1b31125, drain to source of the buffer's OUTP-side
+       output PMOS just after EN falls. No device at the buffer's input node is among
+       the five largest, which end at 1.432 V. The bench takes the enable edge as the
+       circuit has it now, with no clean start.
    * - N5
      - A clean clone of 15a5c26 took 43.0 minutes and 18,187 s of CPU on an 8-core
        machine of this project's kind that is slower per core, and 130.8 minutes when

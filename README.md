@@ -36,10 +36,11 @@ from the supply pins at the kit's worst case and 85 °C (`doc/datasheet.rst`, "L
 
 ## Results
 
-Figures from the clean-clone CI run of commit 98552de on 2026-12-24 (`.ci/run`,
+Figures from the clean-clone CI run of commit 1b31125 on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
 clone), on the machine's eight cores. It gave SIGNOFF PASS for the whole circuit, for
-the top and for each of the six cells, and took 12.2 minutes. The whole IP is drawn as
+the top and for each of the six cells, and took 12.0 minutes. Its values equal those
+of the clean-clone CI run of 98552de row for row, with the device_stress rows added. The whole IP is drawn as
 one cell (`layout/fantail.py`), the control as the stock OpenROAD flow's final layout
 of its RTL, and every bench of the whole circuit simulates the top's flat extraction,
 routes included, with the parallel fingers of each transistor merged into one
@@ -102,6 +103,7 @@ circuit and run.
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
 | switch_voltage | at most 1.5 V | 1.418 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
+| device_stress | at most 1.5 V | 1.4535 V | ff_cold, 38 nH, range 0 | met |
 | output_high (peak) | at least 90 % of VDD | 103.5 % | ff_cold, 31 nH, range 0 | met |
 | output_low (trough) | at most 10 % of VDD | -1.0 % | ss_hot, 31 nH, range 1 | met |
 | output_duty_n | 45 to 55 % | 52.52 % | ss_hot, 31 nH, range 1 | met |
@@ -112,6 +114,18 @@ circuit and run.
 | asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
 | asymmetric_carrier | within ±3 % | +1.48 % | tt, 31 nH, seed coil's shunts | met |
 | asymmetric_duty, _n | 45 to 55 % | 50.90 to 51.29 % | ss_cold, 38 nH, seed coil's shunts | met |
+
+signoff checks no voltage across devices, so the project's stress bench
+(`bench/stress.sp`) runs the extracted top at ff_cold, the highest supply, through the
+enable edge, five KEY edges 20 ns apart and the disable edge, with both coils and RANGE
+low. It records every node that a transistor touches, and `python3 -m fantail.stress`
+reads the largest voltage across any two terminals of each of the top's 100
+transistors and lists the five largest. The worst, 1.4535 V with 38 nH, is drain to
+source of the buffer's upper output PMOS on the OUTP side (xp3_p, x109 in the
+extraction) 0.4 ns after EN falls, when the node between it and the NOR's enable
+PMOS rises above the supply. The next are the pin keepers' NMOS, 1.432 V from drain to
+gate at the enable edge and at a KEY edge, where those pins dip to about -0.11 V. The
+two runs took 79 s of single-thread time in the same CI run.
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
@@ -243,6 +257,11 @@ The tran runs were cut earlier from 920 to 300 ns (now 220 ns) and their quiet r
 step was tried on ratio, push and keying with gear at reltol 1e-4, and moved the
 carrier by 0.17 % and push_pct by 0.06, so those steps stayed until the trapezoidal
 steps above.
+
+In the clean-clone CI run of 1b31125 the whole circuit took 4,800 s of single-thread
+time (tran 1,008, margin 933, duty 815, keying 694, model 510, push 494, ratio 190,
+stress 79, flow 47, the rest 30) and 12.0 minutes of wall time. It was not run side by
+side with another head, so it is not compared with the figures above.
 
 ### Cells
 
@@ -390,8 +409,8 @@ and every open row and every part not built yet is listed with its reason in
 | `layout/` | one KLayout script a drawn cell (core, tail, bank, buffer, pin keepers), placing the kit's PCells one at a time, `pcells.py`, which loads the kit's PCells for them, `plot.py`, which renders each cell's plot, one script that copies and renders the control's layout from the flow, `fantail.py`, which places and wires the six blocks into the top and writes its route table, and `abstract.py`, which writes a cell's LEF abstract from its GDS |
 | `rtl/`, `tb/` | the control's SystemVerilog and its self-checking Icarus testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints, power grid, pin placement and run script for the control |
-| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
-| `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the route-resistance table and its bench, the datasheet generator, and the gm/ID tables and their reader |
+| `bench/` | ngspice testbenches (margin, tran, ratio, push, duty, loop, idle, power_up, keying, stress, and core, tail, bank, buffer, keep and ctrl for the cells' own configurations), their fixtures (coil, host bias sink, class-E load) and the crossings configuration |
+| `fantail/` | Python: the model and its bench, the margin, loop-gain and keying measurements, the reader of ngspice raw files, the finger merge of extracted netlists, the flow netlist's conversion to SPICE, the route-resistance table and its bench, the device-stress reader, the datasheet generator (its command line, results table and plots), and the gm/ID tables and their reader |
 | `signoff/` | the locked limits, the project's configurations (the whole circuit, the top and each drawn cell) and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for their inputs and `tests/faults/` for planted faults |
 | `doc/` | the datasheet, the model, the design review table, the failure log, the crossings and the plots |
