@@ -4,7 +4,7 @@ fantail device stress over the enable, keying and disable edges
 * timing. t_settle runs from the enable edge to the first KEY edge: the carrier is within
 * 2 % of its settled swing 30 ns after the enable edge (ff_cold, 38 nH). The disable edge's peak
 * follows the carrier phase; moving t_off by 0.1 to 0.7 ns read 1.432 to 1.451 V against
-* 1.4535 V here (ff_cold, 38 nH).
+* 1.4535 V here (ff_cold, 38 nH, extracted top, scratch runs not kept).
 .param t_en=10n t_kick=2n t_settle=60n t_symbol=20n t_after=40n t_edge=100p
 .param t_key={t_en + t_settle}
 .param t_off={t_key + 5*t_symbol}
@@ -40,7 +40,8 @@ xload_n outn 0 class_e_load vsup={vdd}
 ikick ln lp pwl(0 0 {t_en + t_kick} 0 {t_en + t_kick + 1p} 2.6m {t_en + t_kick + 51p} 2.6m {t_en + t_kick + 52p} 0)
 
 * trapezoidal steps of up to 10 ps at reltol 1e-3. Against gear steps of up to 5 ps at
-* reltol 1e-4 the figure moved by 0.2 mV (ff_cold, 38 nH); steps of up to 20 ps read it 11 mV low.
+* reltol 1e-4 the figure moved by 0.2 mV (ff_cold, 38 nH, extracted top, scratch runs); steps
+* of up to 20 ps read it 11 mV low.
 .option method=trap reltol=1e-3
 .control
 set num_threads=1

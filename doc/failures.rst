@@ -457,3 +457,24 @@ With the bank re-trimmed to a 2 µm fixed MIM, the PCell's TopMetal1 plate is 1.
 wide, under the 1.64 µm minimum (TM1.a in the bank's DRC, working tree of 616d5f9).
 The bank now widens it to 1.64 µm within the MIM and moves LN's landing to keep its
 space.
+
+The clean start and stop missed the supply power
+------------------------------------------------
+A first cut of the clean start and stop was built and run in a working tree after
+a8ee86c, and it is not part of the IP. It had output gates in the buffer, a sample and a
+replica of each gate in the control, and release and stop timers beside the keepers.
+With it, supply_power read 1.202 mW at tt, 31 nH, range 1 (extracted top, scratch
+runs), and 1.215 mW after denser placement of the control, against 1.2 mW and 0.980 mW
+without it. A pair of kit latches in place of each sample flip-flop read 1.224 mW. One
+sample latch an output read 1.149 mW, but a request that changed late in the tap's low
+phase then passed into the gate's window and clipped the first or last pulse to 12 to
+37 % of the period at ss_cold and ss_hot. A bench of the control alone with both
+carriers at 1.29 GHz drew 111 µW with flip-flops and replicas and 81 µW with flip-flops
+alone, so the replicas are the next place to cut.
+
+The gates themselves had first been planned as kit latches in the control. Those take
+0.27 to 0.35 ns from gate to output at the slow library, too much of the 0.37 ns half
+period of the fastest carrier, so the gate was drawn as a transmission gate in the
+buffer. The first reading of the shortest pulse also took a pulse cut by the end of the
+record for a real one, and the reader was changed to count an open pulse only at the end
+of the window after the disable edge.

@@ -5,6 +5,7 @@ import pytest
 
 from fantail.keying import crossings, main, measure, phase, read_pattern
 from fantail.raw import read_raw
+from raw_record import write_raw
 
 F_LOW = 1.00e9
 F_HIGH = 1.15e9
@@ -97,15 +98,6 @@ def keyed(bits=BITS, openings=range(8), closings=range(8), detours=None, slow_sy
 @pytest.fixture(scope="module")
 def run():
     return keyed()
-
-
-def write_raw(path, waves):
-    names = list(waves)
-    header = ["Title: keying", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(waves[names[0]])}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    values = np.column_stack([waves[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.tobytes())
 
 
 def write_pattern(path, bits=BITS):

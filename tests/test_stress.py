@@ -7,18 +7,10 @@ import pytest
 
 from fantail.raw import read_raw
 from fantail.stress import main, probes, stresses, transistors
+from raw_record import write_raw
 
 CASES = Path(__file__).parent / "cases"
 PAIR = CASES / "stress_pair.sp"
-
-
-def write_raw(path, waves):
-    names = list(waves)
-    header = ["Title: stress", "Date: today", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(waves[names[0]])}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    values = np.column_stack([waves[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.tobytes())
 
 
 def pair_record(path, peak_a, peak_c, drop=None):

@@ -40,8 +40,8 @@ Figures from the clean-clone CI run of commit 1b31125 on 2026-12-24 (`.ci/run`,
 which calls `make check`, with an empty HOME and a copy of the shared lock beside the
 clone), on the machine's eight cores. It gave SIGNOFF PASS for the whole circuit, for
 the top and for each of the six cells, and took 12.0 minutes. Its values equal those
-of the clean-clone CI run of 98552de row for row, with the device_stress rows added. The whole IP is drawn as
-one cell (`layout/fantail.py`), the control as the stock OpenROAD flow's final layout
+of the clean-clone CI run of 98552de row for row, with the device_stress rows added.
+The whole IP is drawn as one cell (`layout/fantail.py`), the control as the stock OpenROAD flow's final layout
 of its RTL, and every bench of the whole circuit simulates the top's flat extraction,
 routes included, with the parallel fingers of each transistor merged into one
 multiplied device. signoff still labels the transistor rows "met on the schematic",
@@ -120,12 +120,12 @@ signoff checks no voltage across devices, so the project's stress bench
 enable edge, five KEY edges 20 ns apart and the disable edge, with both coils and RANGE
 low. It records every node that a transistor touches, and `python3 -m fantail.stress`
 reads the largest voltage across any two terminals of each of the top's 100
-transistors and lists the five largest. The worst, 1.4535 V with 38 nH, is drain to
-source of the buffer's upper output PMOS on the OUTP side (xp3_p, x109 in the
-extraction) 0.4 ns after EN falls, when the node between it and the NOR's enable
-PMOS rises above the supply. The next are the pin keepers' NMOS, 1.432 V from drain to
-gate at the enable edge and at a KEY edge, where those pins dip to about -0.11 V. The
-two runs took 79 s of single-thread time in the same CI run.
+transistors and lists the five largest. In the same CI run (extracted top) the worst,
+1.4535 V with 38 nH, is drain to source of the buffer's upper output PMOS on the OUTP
+side (xp3_p, x109 in the extraction) 0.4 ns after EN falls, when the node between it
+and the NOR's enable PMOS rises above the supply. The next are the pin keepers' NMOS,
+1.432 V from drain to gate at the enable edge and at the first KEY edge. The two runs
+took 79 s of single-thread time.
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
@@ -258,10 +258,16 @@ step was tried on ratio, push and keying with gear at reltol 1e-4, and moved the
 carrier by 0.17 % and push_pct by 0.06, so those steps stayed until the trapezoidal
 steps above.
 
-In the clean-clone CI run of 1b31125 the whole circuit took 4,800 s of single-thread
-time (tran 1,008, margin 933, duty 815, keying 694, model 510, push 494, ratio 190,
-stress 79, flow 47, the rest 30) and 12.0 minutes of wall time. It was not run side by
-side with another head, so it is not compared with the figures above.
+The device-stress bench came in this session, whose two clean-clone CI runs on this
+machine, of 1b31125 and of a8ee86c (the same circuit and benches), took 4,800 and
+4,315 s of single-thread time for the whole circuit (tran 1,008 and 826, margin 933
+and 839, duty 815 and 830, keying 694 and 637, model 510 and 451, push 494 and 427,
+ratio 190 and 149, stress 79 and 80, flow 47 and 46, the rest 30 and 30), and 12.0 and
+12.5 minutes of wall time. The spread is the run-to-run variation noted above; the
+stress bench's own share is 80 s. The cells' configurations took 138 s of
+single-thread time in the second run. On two cores the larger total gives about
+4,800 / 2 + 138 s + about 90 s of packages, layout and tests, about 44 minutes against
+CI's 120. The figures above come from earlier sessions and are not compared with these.
 
 ### Cells
 
