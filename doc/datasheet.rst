@@ -328,7 +328,9 @@ RANGE low selects range 0, which gives 1.000 GHz with the 38 nH coil. RANGE high
 switches the bank off and selects range 1, about 1.15 times the range-0 frequency.
 RANGE may be changed while the oscillator runs. Glitches on EN and RANGE are not
 filtered, so a short pulse on EN can pass a pulse to the class-E driver. A supply
-that ramps with EN left open passes no pulse to the driver (row power_up_no_pulse).
+that ramps over 2 µs with EN left open passes no pulse to the driver (row
+power_up_no_pulse). A much faster ramp can lift an open EN for a moment and pass a
+pulse, so EN must be driven low while the supply rises.
 
 Keying
 ~~~~~~

@@ -123,7 +123,8 @@ and the bench fails if the log does not name it. The same deck biases a lone rpp
 a lone rhigh resistor and fails if either one's noise is not within 0.8 to 1.25 of
 4kTR. Because the noise factor comes from the operating point and not from the
 cyclostationary noise of the running core, and the devices' flicker corner stands in
-for the oscillator's own 1/f³ corner, the estimate is a rough one. The phase_noise row
+for the oscillator's own 1/f³ corner, the estimate is a rough one. It leaves out the
+tail current's noise acting on the frequency through the tail current. The phase_noise row
 of the specification is a stretch row and gates nothing.
 
 Running it

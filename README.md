@@ -85,11 +85,12 @@ VDD. Every row is met. The margin deck gained series elements that only
 
 The phase-noise estimate misses the stretch goal by up to 2.7 dB. It takes the noise
 factor from the core's operating point (6.2 to 9.1 dB against the plan's 5 dB) and
-the devices' flicker corner near 4 MHz as the 1/f³ corner, so it is a rough and
-pessimistic figure (`doc/model.rst`). In a scratch run of the model
-bench at tt, 38 nH, range 0 on a copy with tail_mirror_units planted (at 0834338, with
-the core, tail and bank extracted), the model's
-amplitude fell from 790 to 589 mV, its carrier rose from 0.997 to 1.048 GHz and its
+the devices' flicker corner near 4 MHz as the 1/f³ corner, so it is a rough figure.
+It leaves out the tail current's noise, which moves the carrier through the pairs'
+capacitance, so it is no bound on the phase noise (`doc/model.rst`). In a scratch
+run of the model bench at tt, 38 nH, range 0 on a copy with tail_mirror_units
+planted (at 0834338, with the core, tail and bank extracted), the model's amplitude
+fell from 790 to 589 mV, its carrier rose from 0.997 to 1.048 GHz and its
 phase noise at 1 MHz rose from -109.7 to -109.0 dBc/Hz, with the model still within
 0.1 % of the transistors.
 
@@ -100,7 +101,7 @@ circuit and run.
 |---|---|---|---|---|
 | idle_current | at most 1 µA at tt | 0.018 µA | tt, KEY low and high | met |
 | power_up_current | at most 1 µA at tt | 0.019 µA | tt, supply ramped with EN open | met |
-| power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open | met |
+| power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open, 2 µs supply ramp | met |
 | switch_voltage | at most 1.5 V | 1.418 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
 | device_stress | at most 1.5 V | 1.4535 V | ff_cold, 38 nH, range 0 | met |
