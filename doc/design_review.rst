@@ -100,8 +100,8 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - Pull-downs in ``fantail_keep``. The power_up bench ramps the supply over 2 µs
        with EN and RANGE open; project rows power_up_current (tt) and
        power_up_no_pulse (every corner) hold the current and the class-E inverters'
-       outputs. A much faster ramp can lift an open EN and pass a pulse, so the
-       datasheet asks for EN driven low while the supply rises.
+       outputs. Faster ramps are not covered; the datasheet ("Enable and range")
+       asks for EN driven low while the supply rises.
    * - R12
      - An EN glitch passes one pulse to the class-E driver.
      - Minor
@@ -281,9 +281,9 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        current (keying run of the review of 0a8caf9, extracted core, tail and bank).
      - Minor
      - None yet. The same dependence sets supply_pushing and carries the tail
-       current's noise into the phase noise, a path the phase-noise estimate leaves
-       out, so it is to be measured first (the carrier's sensitivity
-       to the amplitude and the tail current) before a lever is chosen.
+       current's noise into the phase noise, so it is to be measured first (the
+       carrier's sensitivity to the amplitude and the tail current) before a lever is
+       chosen.
      - keying_settle at every corner (11.5 ns of 15 in the clean-clone CI run of
        0ee581e, extracted core, tail and bank). The sensitivities are not measured
        yet.
