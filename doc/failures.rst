@@ -478,3 +478,17 @@ period of the fastest carrier, so the gate was drawn as a transmission gate in t
 buffer. The first reading of the shortest pulse also took a pulse cut by the end of the
 record for a real one, and the reader was changed to count an open pulse only at the end
 of the window after the disable edge.
+
+Top's Metal5 space and TopVia2 cuts that signoff's DRC passed
+--------------------------------------------------------------
+A DRC of 015175d from a clean checkout, reported in an issue, found two faults in the
+top that signoff's DRC had passed. The bank's VSS band on Metal5 stood 0.22 µm above
+the buffer's two 7.2 µm wide coupling-capacitor bottom plates along their whole width,
+where M5.e asks 0.24 µm. The VDD trunk's TopVia2 array started at the control's bottom
+edge, but its TopMetal2 starts at the lowest VDD bar, so four cuts had no TopMetal2 over
+them (TV2.d). A scratch KLayout script on the GDS of 015175d found the same two spaces
+and four cuts. The kit's deck reported neither: its TV2.d measures enclosure, which
+reports nothing for a cut with no TopMetal2 at all, and its M5.e, a separation from a
+copy of the metal's wide parts, found the two spaces in the same script only with
+shielding turned off. The Metal5 band now starts 0.3 µm above the plates, and the
+trunk's cuts lie only where its TopMetal2 runs.

@@ -145,13 +145,15 @@ def record(name, kind, parts):
 
 
 # blocks
-place("fantail_buf", AXIS, BUF_Y)
+buf = place("fantail_buf", AXIS, BUF_Y)
 place("fantail_bank", AXIS, BANK_Y)
 place("fantail_core", AXIS, CORE_Y)
 place("fantail_tail", AXIS - 19.13, TAIL_Y)
 ctrl = place("fantail_ctrl", CTRL_X, CTRL_Y)
 # the keepers stand on end, VDD toward the control
 place("fantail_keep", KEEP_X, KEEP_Y, 1)
+# the buffer's top edge is its coupling capacitors' Metal5 bottom plates
+BUF_TOP = BUF_Y + buf.top_cell().dbbox().top
 
 # control pins and straps, from its own GDS
 ctrl_cell = ctrl.top_cell()
@@ -332,25 +334,29 @@ vdd_feed("VDD_buffer", riser, [
 # bank VSS
 # A Metal2 plate inside the bank's follower-bias loop joins its VSS run. Metal3 and Metal4
 # take it down under the bank, with a twin under LP's side, and Metal3 to Metal5 carry it
-# along the gap under both trunks into the pocket.
+# along the gap under both trunks into the pocket. Metal5 passes along the top edge of
+# the buffer's coupling capacitors, so its band starts 0.3 um above their 7.2 um wide
+# bottom plates, beside which Mn.e asks 0.24 um.
 plate = (AXIS + 9.0, BANK_Y - 10.75, AXIS + 14.8, BANK_Y - 4.82)
 box("Metal2", *plate)
 under = (BANK_Y - 13.18, BANK_Y - 11.5)
+under5 = (BUF_TOP + 0.3, under[1])
 twin = (2 * AXIS - plate[2], 2 * AXIS - plate[0])
 riser = (POCKET[0], BUF_Y + 16.5, POCKET[1], under[1])
 for metal in ("Metal3", "Metal4"):
     box(metal, plate[0], under[0], plate[2], plate[3])
     box(metal, twin[0], under[0], twin[1], BANK_Y - 5.5)
-for metal in ("Metal3", "Metal4", "Metal5"):
-    box(metal, twin[0], under[0], POCKET[1], under[1])
+for metal, band in (("Metal3", under), ("Metal4", under), ("Metal5", under5)):
+    box(metal, twin[0], band[0], POCKET[1], band[1])
     box(metal, *riser)
 drop = [cuts("Via3", plate[0], under[1] + 0.3, plate[2], plate[3])]
-for name in ("Via3", "Via4"):
-    cuts(name, twin[0], under[0], plate[0] - 0.3, under[1])
-    drop.append(cuts(name, plate[0], under[0], POCKET[1], under[1]) + cuts(name, *riser[:3], under[0] - 0.3))
+for name, band in (("Via3", under), ("Via4", under5)):
+    cuts(name, twin[0], band[0], plate[0] - 0.3, band[1])
+    drop.append(cuts(name, plate[0], band[0], POCKET[1], band[1]) + cuts(name, *riser[:3], under[0] - 0.3))
 cuts("Via3", twin[0], under[1] + 0.3, twin[1], BANK_Y - 5.5)
 vss_feed("VSS_bank", (POCKET[0], riser[1], POCKET[1], BANK_Y - 12.7), [
-    sheets(("Metal3", "Metal4", "Metal5"), POCKET[0] - plate[2], under[1] - under[0]),
+    routes.parallel(*(strip(metal, POCKET[0] - plate[2], band[1] - band[0])
+                      for metal, band in (("Metal3", under), ("Metal4", under), ("Metal5", under5)))),
     routes.via_array("Via4", drop[2]),
     routes.via_array("Via3", drop[0] + drop[1]),
     sheets(("Metal3", "Metal4"), plate[3] - under[1], plate[2] - plate[0]),
@@ -451,12 +457,13 @@ record("VDD_control", "supply", [sheets(("TopMetal1", "TopMetal2"), TOP - 2.0 - 
 
 # trunks
 # VSS's strap reaches the bottom edge and is doubled on TopMetal2 between the VDD bars;
-# VDD's reaches the top edge and is doubled on TopMetal2 all the way.
+# VDD's reaches the top edge and is doubled on TopMetal2 from its lowest bar up, with
+# TopVia2 only under that TopMetal2.
 box("TopMetal1", VSS_STRAP[0], 0.0, VSS_STRAP[1], CTRL_Y + 1.0)
 box("TopMetal1", VDD_STRAP[0], CTRL_TOP - 1.0, VDD_STRAP[1], TOP)
 lowest = min(y1 for y1, _ in vdd_bars)
 box("TopMetal2", VDD_STRAP[0], lowest, VDD_STRAP[1], TOP)
-cuts("TopVia2", VDD_STRAP[0], CTRL_Y, VDD_STRAP[1], TOP)
+cuts("TopVia2", VDD_STRAP[0], lowest, VDD_STRAP[1], TOP)
 pin("TopMetal2", VDD_STRAP[0], TOP - 2.0, VDD_STRAP[1], TOP)
 label("TopMetal2", "VDD", sum(VDD_STRAP) / 2, TOP - 1.0)
 edges = [0.0] + [y for y1, y2 in sorted(vdd_bars) for y in (y1 - 2.0, y2 + 2.0)] + [CTRL_TOP - 1.0]
