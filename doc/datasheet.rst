@@ -136,7 +136,7 @@ down over the core with their cut arrays. They took the carrier at tt 0.6 to 0.7
 (-0.86 % with 38 nH and +0.92 % with 31 nH, against -0.24 and +1.57 %) and the range
 ratio 0.003 lower at every corner (extracted top, clean-clone CI run of 616d5f9). The
 bank's fixed MIM
-was re-trimmed from 3 to 2 µm sides, which brought the carrier back to -0.35 and
+was re-trimmed from 3 to 2 µm sides, which brought the carrier back to -0.34 and
 +1.47 % and the ratio to 1.119 to 1.175, against 1.120 to 1.176 before the compact top
 (extracted top, |run|).
 

@@ -351,8 +351,8 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
      - Serious
      - A device-stress bench over enable, keying and disable at ff_cold, planned with the
        clean start and stop.
-     - device_stress, on the extracted top at ff_cold with both coils: 1.4535 V at worst
-       in the clean-clone CI run of 1b31125, drain to source of the buffer's OUTP-side
+     - device_stress, on the extracted top at ff_cold with both coils: 1.4539 V at worst
+       in the clean-clone CI run of 02d9b89, drain to source of the buffer's OUTP-side
        output PMOS just after EN falls. No device at the buffer's input node is among
        the five largest, which end at 1.432 V. The bench takes the enable edge as the
        circuit has it now, with no clean start.

@@ -36,11 +36,11 @@ from the supply pins at the kit's worst case and 85 °C (`doc/datasheet.rst`, "L
 
 ## Results
 
-Figures from the clean-clone CI run of commit 1b31125 on 2026-12-24 (`.ci/run`,
-which calls `make check`, with an empty HOME and a copy of the shared lock beside the
-clone), on the machine's eight cores. It gave SIGNOFF PASS for the whole circuit, for
-the top and for each of the six cells, and took 12.0 minutes. Its values equal those
-of the clean-clone CI run of 98552de row for row, with the device_stress rows added.
+Figures from the clean-clone CI run of commit 02d9b89 on 2026-12-25 (`.ci/run`,
+which calls `make check`, with an empty HOME), on the machine's eight cores. It gave
+SIGNOFF PASS for the whole circuit, for the top and for each of the six cells, and took
+9.4 minutes. The clone had no copy of the shared lock beside it, so signoff reported
+the lock check there as not applicable; `signoff lock` passes in the working checkout.
 The whole IP is drawn as one cell (`layout/fantail.py`), the control as the stock OpenROAD flow's final layout
 of its RTL, and every bench of the whole circuit simulates the top's flat extraction,
 routes included, with the parallel fingers of each transistor merged into one
@@ -49,6 +49,17 @@ because the benches' class-E load, the kit's sg13g2_inv_8, is simulated from the
 netlist with no layout. The datasheet (`doc/datasheet.rst`) holds the same run's full
 table and plots.
 
+In 02d9b89 the bank's VSS band on Metal5 starts 0.3 µm above the buffer's coupling
+capacitors, and the VDD trunk's TopVia2 cuts lie only under its TopMetal2 (Design
+failures, "Top's Metal5 space and TopVia2 cuts that signoff's DRC passed"). Against
+the clean-clone CI run of 015175d in the same session, whose datasheet table equals
+that of the run of 1b31125, each of the buffer's inputs has 0.38 fF less to VSS in the
+extraction. The carrier is up to 0.0074 % of the design value higher, and
+model_frequency moved by at most 0.012 %. keying_settle is 0.14 ns longer with RANGE
+high (9.99 ns) and moved by at most 0.1 ns with RANGE low, and the bank switch's
+lowest node voltage moved by at most 0.7 mV. Every other figure moved by at most
+0.31 % of itself, and every worst case stands where it stood.
+
 The circuit and its benches are those of dad6030, in the compact layout: the control
 in a die of its own size, the top re-floorplanned from 163.6 × 104 µm to
 79.4 × 98.5 µm, and cut arrays in every transition of the tank and supply routes
@@ -56,9 +67,9 @@ in a die of its own size, the top re-floorplanned from 163.6 × 104 µm to
 added about 7 fF to each side and 4.7 fF across the tank, which took the carrier 0.6 to
 0.7 % lower at tt and the range ratio 0.003 lower at every corner (extracted top,
 clean-clone CI run of 616d5f9). The bank's fixed MIM was re-trimmed from 3 to 2 µm sides, which brought
-the carrier back to -0.35 % with 38 nH and +1.47 % with 31 nH, against -0.24 and
-+1.57 % in the clean-clone CI run of 08615bd, whose circuit and benches are those of
-dad6030, and the ratio to 1.119 to 1.175, against 1.120 to 1.176. The new extraction
+the carrier back to -0.35 % with 38 nH and +1.47 % with 31 nH in the clean-clone CI run
+of 98552de, against -0.24 and +1.57 % in the clean-clone CI run of 08615bd, whose
+circuit and benches are those of dad6030, and the ratio to 1.119 to 1.175, against 1.120 to 1.176. The new extraction
 numbers its devices in another order, so each mismatch sample draws other offsets: the
 worst start-up margin moved from 2.86 to 2.84 (sample 51 of 100 in both runs), and
 duty_mismatch_high from 53.82 to 52.91 %. keying_switch_node went from -0.056 to
@@ -74,9 +85,9 @@ VDD. Every row is met. The margin deck gained series elements that only
 | range_ratio | 1.10 to 1.20 | 1.119 (greatest 1.175) | ff_cold, 38 nH | extracted top | met |
 | supply_pushing | at most 3 % | 2.34 % | ss_cold, 38 nH, range 1 | extracted top | met |
 | supply_power | at most 1.2 mW | 0.980 mW | tt, 31 nH, range 1 | extracted top | met |
-| model_frequency | within ±2 % | +0.94 % (least -0.14 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
+| model_frequency | within ±2 % | +0.93 % (least -0.14 %) | ss_hot, 38 nH, range 1 | model, against the extracted top | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz (best -110.7) | ss_hot, 31 nH, range 1 | model, Leeson estimate | missed; gates nothing |
-| carrier_frequency | within ±3 % | +1.47 % (38 nH: -0.35 %) | tt, 31 nH | extracted top | met |
+| carrier_frequency | within ±3 % | +1.47 % (38 nH: -0.34 %) | tt, 31 nH | extracted top | met |
 | output_duty | 45 to 55 % | 52.7 % | ss_hot, 31 nH, range 1 | extracted top | met |
 | logic_bench | 0 failures | 0 | tt | RTL | met |
 | logic_routing | 0 violations | 0 | tt | routed netlist | met |
@@ -104,17 +115,17 @@ circuit and run.
 | power_up_no_pulse | class-E inverter outputs at least 90 % of their supply | 99.998 % | ss_cold, EN open, 2 µs supply ramp | met |
 | switch_voltage | at most 1.5 V | 1.418 V | ff_cold, 38 nH, range 1 | met |
 | switch_voltage_push | at most 1.5 V | 1.389 V | ss_cold, 31 nH, range 0 | met |
-| device_stress | at most 1.5 V | 1.4535 V | ff_cold, 38 nH, range 0 | met |
+| device_stress | at most 1.5 V | 1.4539 V | ff_cold, 38 nH, range 0 | met |
 | output_high (peak) | at least 90 % of VDD | 103.5 % | ff_cold, 31 nH, range 0 | met |
 | output_low (trough) | at most 10 % of VDD | -1.0 % | ss_hot, 31 nH, range 1 | met |
-| output_duty_n | 45 to 55 % | 52.52 % | ss_hot, 31 nH, range 1 | met |
-| buffer_bias_settle | at most 100 ns from EN | 38.3 ns | ss_cold, 38 nH | met |
+| output_duty_n | 45 to 55 % | 52.54 % | ss_hot, 31 nH, range 1 | met |
+| buffer_bias_settle | at most 100 ns from EN | 38.2 ns | ss_cold, 38 nH | met |
 | buffer_bias_margin | at least 60 degrees | 85.8 | ss_cold, 31 nH, range 0 | met |
-| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 49.87 to 52.91 % | ss_cold and ss_hot, 31 nH | met |
+| duty_mismatch_low, _high | 45 to 55 %, 10 samples | 49.88 to 52.93 % | ss_cold and ss_hot, 31 nH | met |
 | asymmetric_startup_time | at most 500 ns | 39.9 ns | ss_cold, 31 nH, seed coil's shunts | met |
 | asymmetric_amplitude | at least 300 mV | 688 mV | ss_cold, 31 nH, seed coil's shunts | met |
-| asymmetric_carrier | within ±3 % | +1.48 % | tt, 31 nH, seed coil's shunts | met |
-| asymmetric_duty, _n | 45 to 55 % | 50.90 to 51.29 % | ss_cold, 38 nH, seed coil's shunts | met |
+| asymmetric_carrier | within ±3 % | +1.49 % | tt, 31 nH, seed coil's shunts | met |
+| asymmetric_duty, _n | 45 to 55 % | 50.91 to 51.30 % | ss_cold, 38 nH, seed coil's shunts | met |
 
 signoff checks no voltage across devices, so the project's stress bench
 (`bench/stress.sp`) runs the extracted top at ff_cold, the highest supply, through the
@@ -122,7 +133,7 @@ enable edge, five KEY edges 20 ns apart and the disable edge, with both coils an
 low. It records every node that a transistor touches, and `python3 -m fantail.stress`
 reads the largest voltage across any two terminals of each of the top's 100
 transistors and lists the five largest. In the same CI run (extracted top) the worst,
-1.4535 V with 38 nH, is drain to source of the buffer's upper output PMOS on the OUTP
+1.4539 V with 38 nH, is drain to source of the buffer's upper output PMOS on the OUTP
 side (xp3_p, x109 in the extraction) 0.4 ns after EN falls, when the node between it
 and the NOR's enable PMOS rises above the supply. The next are the pin keepers' NMOS,
 1.432 V from drain to gate at the enable edge and at the first KEY edge. The two runs
@@ -143,7 +154,7 @@ on the extracted top, in the same CI run.
 | keying_settle | at most 15 ns | 11.5 ns | ss_cold, 38 nH | met |
 | keying_min_pulse | at least 40 % | 44.1 % | ss_hot, 31 nH | met |
 | keying_switch_node | at least -0.3 V | -0.115 V | ss_hot, 38 nH | met |
-| keying_switch_voltage | at most 1.5 V | 1.413 V | ff_cold, 38 nH | met |
+| keying_switch_voltage | at most 1.5 V | 1.412 V | ff_cold, 38 nH | met |
 | keying_amplitude | at least 300 mV | 573 mV | ss_cold, 31 nH | met |
 | keying_power | at most 1.2 mW at tt | 0.971 mW | tt, 31 nH | met |
 
@@ -259,7 +270,7 @@ step was tried on ratio, push and keying with gear at reltol 1e-4, and moved the
 carrier by 0.17 % and push_pct by 0.06, so those steps stayed until the trapezoidal
 steps above.
 
-The device-stress bench came in this session, whose two clean-clone CI runs on this
+The device-stress bench came in an earlier session, whose two clean-clone CI runs on its
 machine, of 1b31125 and of a8ee86c (the same circuit and benches), took 4,800 and
 4,315 s of single-thread time for the whole circuit (tran 1,008 and 826, margin 933
 and 839, duty 815 and 830, keying 694 and 637, model 510 and 451, push 494 and 427,
@@ -269,6 +280,18 @@ stress bench's own share is 80 s. The cells' configurations took 138 s of
 single-thread time in the second run. On two cores the larger total gives about
 4,800 / 2 + 138 s + about 90 s of packages, layout and tests, about 44 minutes against
 CI's 120. The figures above come from earlier sessions and are not compared with these.
+
+In the session of 2026-12-25, on one 8-core machine with nothing else of the project
+running, a clean-clone CI run of 015175d and then one of 02d9b89 each took 9.4 minutes
+and gave SIGNOFF PASS. 02d9b89 moved a Metal5 band and removed four TopVia2 cuts in the
+top, and added no device to the whole circuit. The whole circuit's benches took 3,370
+and 3,380 s of single-thread time (tran 660 and 641, margin 629 and 697, duty 621 and
+593, keying 528 and 533, push 360 and 352, model 344 and 328, ratio 117 and 124, stress
+57 and 59, flow 34 and 34, the rest 20 and 20) and 437 and 441 s of wall time. About
+60 s of packages, layout and tests came before them, and the cells' configurations took
+67 s of wall time after them, 89 and 96 s of it single-thread simulation. On two cores
+the larger run gives about 3,380 / 2 = 1,690 s, plus those serial parts, some 32
+minutes against CI's 120. Only these two runs are compared with each other here.
 
 ### Cells
 
