@@ -252,7 +252,11 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        tail's configuration, in the clean-clone CI run of 052d724. The keying post
        first missed the switch nodes under their flat names (run of f18e4a2) and now
        reads either name (``tests/test_keying.py``). No layout fault of the top aims
-       at a bench row, so its labels are not exercised under a mismatch.
+       at a bench row, so its labels are not exercised under a mismatch. The top's DRC
+       passes in the clean-clone CI run of 02d9b89. The kit's deck, as signoff runs it,
+       reported neither a Metal5 space under M5.e nor TopVia2 cuts with no TopMetal2,
+       which 02d9b89 removed from the top (Design failures, "Top's Metal5 space and
+       TopVia2 cuts that signoff's DRC passed"); no check of the project's stands in.
    * - K4
      - The keying bench adds about 2,000 s of single-thread time, and CI already took
        27.5 minutes of the 30 allowed.
@@ -340,7 +344,8 @@ and where a row of the specification is unmet, it is listed in ``signoff/pending
        TopMetal2 over the control's straps. ``layout/fantail.py`` tabulates every route
        at the kit's worst-case sheet and via resistance and 85 °C (C6).
      - The top's rows tank_route (at most 0.5 Ω) and supply_route (at most 1 Ω): 0.374 Ω
-       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the clean-clone CI run of 98552de.
+       (LP and LN to the buffer) and 0.912 Ω (VDD to the bank) in the clean-clone CI run of 98552de,
+       and the same in that of 02d9b89, whose bank VSS band has a narrower Metal5 sheet.
        ``make margin-routes`` reran the margin at ss_hot, 31 nH, range 0 with those
        resistances in series: 2.86 at worst over the 100 samples, against 2.88 with
        1 mΩ stand-ins on the same samples (extracted top, in the clean clone of 98552de

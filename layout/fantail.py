@@ -341,12 +341,13 @@ plate = (AXIS + 9.0, BANK_Y - 10.75, AXIS + 14.8, BANK_Y - 4.82)
 box("Metal2", *plate)
 under = (BANK_Y - 13.18, BANK_Y - 11.5)
 under5 = (BUF_TOP + 0.3, under[1])
+bands = (("Metal3", under), ("Metal4", under), ("Metal5", under5))
 twin = (2 * AXIS - plate[2], 2 * AXIS - plate[0])
 riser = (POCKET[0], BUF_Y + 16.5, POCKET[1], under[1])
 for metal in ("Metal3", "Metal4"):
     box(metal, plate[0], under[0], plate[2], plate[3])
     box(metal, twin[0], under[0], twin[1], BANK_Y - 5.5)
-for metal, band in (("Metal3", under), ("Metal4", under), ("Metal5", under5)):
+for metal, band in bands:
     box(metal, twin[0], band[0], POCKET[1], band[1])
     box(metal, *riser)
 drop = [cuts("Via3", plate[0], under[1] + 0.3, plate[2], plate[3])]
@@ -355,8 +356,7 @@ for name, band in (("Via3", under), ("Via4", under5)):
     drop.append(cuts(name, plate[0], band[0], POCKET[1], band[1]) + cuts(name, *riser[:3], under[0] - 0.3))
 cuts("Via3", twin[0], under[1] + 0.3, twin[1], BANK_Y - 5.5)
 vss_feed("VSS_bank", (POCKET[0], riser[1], POCKET[1], BANK_Y - 12.7), [
-    routes.parallel(*(strip(metal, POCKET[0] - plate[2], band[1] - band[0])
-                      for metal, band in (("Metal3", under), ("Metal4", under), ("Metal5", under5)))),
+    routes.parallel(*(strip(metal, POCKET[0] - plate[2], band[1] - band[0]) for metal, band in bands)),
     routes.via_array("Via4", drop[2]),
     routes.via_array("Via3", drop[0] + drop[1]),
     sheets(("Metal3", "Metal4"), plate[3] - under[1], plate[2] - plate[0]),

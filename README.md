@@ -54,11 +54,11 @@ capacitors, and the VDD trunk's TopVia2 cuts lie only under its TopMetal2 (Desig
 failures, "Top's Metal5 space and TopVia2 cuts that signoff's DRC passed"). Against
 the clean-clone CI run of 015175d in the same session, whose datasheet table equals
 that of the run of 1b31125, each of the buffer's inputs has 0.38 fF less to VSS in the
-extraction. The carrier is up to 0.0074 % of the design value higher, and
-model_frequency moved by at most 0.012 %. keying_settle is 0.14 ns longer with RANGE
-high (9.99 ns) and moved by at most 0.1 ns with RANGE low, and the bank switch's
-lowest node voltage moved by at most 0.7 mV. Every other figure moved by at most
-0.31 % of itself, and every worst case stands where it stood.
+extraction. On the extracted top the carrier is up to 0.0074 % of the design value
+higher, and model_frequency moved by at most 0.012 %. keying_settle is 0.14 ns longer
+with RANGE high (9.99 ns) and moved by at most 0.1 ns with RANGE low, and the bank
+switch's lowest node voltage moved by at most 0.7 mV. Every other figure moved by at
+most 0.31 % of itself, and every worst case stands where it stood.
 
 The circuit and its benches are those of dad6030, in the compact layout: the control
 in a die of its own size, the top re-floorplanned from 163.6 × 104 µm to
@@ -137,7 +137,7 @@ transistors and lists the five largest. In the same CI run (extracted top) the w
 side (xp3_p, x109 in the extraction) 0.4 ns after EN falls, when the node between it
 and the NOR's enable PMOS rises above the supply. The next are the pin keepers' NMOS,
 1.432 V from drain to gate at the enable edge and at the first KEY edge. The two runs
-took 79 s of single-thread time.
+took 59 s of single-thread time.
 
 The tail's settling from the EN edge (tail_settle, at most 100 ns) is judged in the
 tail's own configuration, where its bench reads the current through its own source:
@@ -283,11 +283,11 @@ CI's 120. The figures above come from earlier sessions and are not compared with
 
 In the session of 2026-12-25, on one 8-core machine with nothing else of the project
 running, a clean-clone CI run of 015175d and then one of 02d9b89 each took 9.4 minutes
-and gave SIGNOFF PASS. 02d9b89 moved a Metal5 band and removed four TopVia2 cuts in the
-top, and added no device to the whole circuit. The whole circuit's benches took 3,370
-and 3,380 s of single-thread time (tran 660 and 641, margin 629 and 697, duty 621 and
-593, keying 528 and 533, push 360 and 352, model 344 and 328, ratio 117 and 124, stress
-57 and 59, flow 34 and 34, the rest 20 and 20) and 437 and 441 s of wall time. About
+and gave SIGNOFF PASS. 02d9b89 (the top's fixes in the results above) added no device
+to the whole circuit. The whole circuit's benches took 3,370 and 3,380 s of single-thread
+time (tran 660 and 641, margin 629 and 697, duty 621 and 593, keying 528 and 533, push
+360 and 352, model 344 and 328, ratio 117 and 124, stress 57 and 59, flow 34 and 34, the
+rest 20 and 20) and 437 and 441 s of wall time. About
 60 s of packages, layout and tests came before them, and the cells' configurations took
 67 s of wall time after them, 89 and 96 s of it single-thread simulation. On two cores
 the larger run gives about 3,380 / 2 = 1,690 s, plus those serial parts, some 32
